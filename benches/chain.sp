@@ -1,0 +1,26 @@
+FERLA chain: one frame from the photocurrents, four reads
+.include ../cells/ferla_column.spice
+.include column.inc
+.include frame.inc
+
+* Frame: reset at tpr, 100 us exposure asleep, wake 5 us before the freeze
+.param tpr=2u texp=100u tf={tpr+1u+texp} ten={tf-5u}
+.param tr0={tf+1u} tslot=2u tr1={tr0+tslot} tr2={tr1+tslot} tr3={tr2+tslot} tend={tr3+tslot}
+
+* Photocurrents for drops of 0.10, 0.30, 0.55 and 0.80 V on 100 fF of photodiode and 100 fF of MIM
+.param cint=205f
+Iph00 pd00 0 PWL(0 0 {tpr} 0 {tpr+1n} {0.10*cint/texp})
+Iph01 pd01 0 PWL(0 0 {tpr} 0 {tpr+1n} {0.30*cint/texp})
+Iph10 pd10 0 PWL(0 0 {tpr} 0 {tpr+1n} {0.55*cint/texp})
+Iph11 pd11 0 PWL(0 0 {tpr} 0 {tpr+1n} {0.80*cint/texp})
+
+
+.csparam tprc={tpr} tfc={tf} tr0c={tr0} tslotc={tslot} tendc={tend}
+.control
+set wr_singlescale
+save v(pd00) v(pd01) v(pd10) v(pd11) v(vadc)
+echo "timing $&tprc $&tfc $&tr0c $&tslotc"
+tran 20n $&tendc 0 20n
+wrdata chain.txt v(pd00) v(pd01) v(pd10) v(pd11) v(vadc)
+.endc
+.end

@@ -1,0 +1,62 @@
+* Held core: bias, the three transconductors, divider and output amplifier
+
+* The X and X0 inputs are held at VCM +- X/2 as the crowbarred holds leave them.
+* Every local loop has a break at its feedback pin: a 0 V source for voltage
+* injection and a 0 A source for current injection. At DC they join the loop.
+.param fs=0.8 xh=0.3 x0h=0.3
+
+* supplies and references through 1 kOhm and 10 pF
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vcm vcm_src 0 1.4
+Rcm vcm_src vcm 1k
+Ccm vcm 0 10p
+Vrefp vrefp_src 0 1.8
+Rrefp vrefp_src vrefp 1k
+Crefp vrefp 0 10p
+Vrefn vrefn_src 0 1.0
+Rrefn vrefn_src vrefn 1k
+Crefn vrefn 0 10p
+Voref voref_src 0 1.2
+Roref voref_src voref 1k
+Coref voref 0 10p
+Ven en_src 0 {vddd}
+Ren en_src en 1k
+
+* held inputs, 200 fF holds seen through their select switches
+Vxp xp 0 {1.4+xh*fs/2}
+Vxn xn 0 {1.4-xh*fs/2}
+Vx0p x0p 0 {1.4+x0h*fs/2}
+Vx0n x0n 0 {1.4-x0h*fs/2}
+
+* power-up and bias
+Xls en en_h en_l vdd vss ferla_ls
+Xbias vbn vbp vtop en_h en_l vdd vss ferla_bias
+
+* transconductors with their loop breaks
+Xgx xp xn vcm ix vss rhx fhx rlx flx vbn vbp en_h en_l vdd vss ferla_gm
+Xgx0 x0p x0n vcm ix0 vss rh0 fh0 rl0 fl0 vbn vbp en_h en_l vdd vss ferla_gm
+Xgr vrefp vrefn vcm vss iref rhr fhr rlr flr vbn vbp en_h en_l vdd vss ferla_gm
+Vbhx fhx rhx dc 0 ac 0
+Ibhx 0 rhx dc 0 ac 0
+Vblx flx rlx dc 0 ac 0
+Iblx 0 rlx dc 0 ac 0
+Vbh0 fh0 rh0 dc 0 ac 0
+Ibh0 0 rh0 dc 0 ac 0
+Vbl0 fl0 rl0 dc 0 ac 0
+Ibl0 0 rl0 dc 0 ac 0
+Vbhr fhr rhr dc 0 ac 0
+Ibhr 0 rhr dc 0 ac 0
+Vblr flr rlr dc 0 ac 0
+Iblr 0 rlr dc 0 ac 0
+
+* divider and output amplifier, broken between the amplifier and OUT
+Xdiv ix ix0 iref sum out vtop voref vbn en_h en_l vdd vss ferla_divider
+Xbuf sum voref outb vbn vbp en_h en_l vdd vss ferla_buffer
+Vbo out outb dc 0 ac 0
+Ibo 0 outb dc 0 ac 0
+
+* ADC sampling switch, closed, and its 2 pF
+Xadcn out vdd vadc 0 sg13_hv_nmos w=4u l=0.45u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+Xadcp out 0 vadc vdd sg13_hv_pmos w=8u l=0.45u ng=1 as=3.04p ad=3.04p ps=16.76u pd=16.76u
+Xadcc vadc 0 cap_cmim w=36.5u l=36.5u

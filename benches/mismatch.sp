@@ -1,0 +1,23 @@
+FERLA mismatch: one read at X = X0 = 30% of full scale
+.include ../cells/ferla_column.spice
+.include column.inc
+.include reads.inc
+.include drive.inc
+
+.param tx0=3u tread=4.2u tslot=2u tadc=470n wadc=1u
+.param x0=0.3 x1=0.3 x2=0 x3=0 x4=0 x5=0 x6=0 x7=0 x8=0 x9=0
+.param tstop={tread+tslot}
+
+* power up
+Ven en_src 0 PWL(0 0 10n 0 11n {vddd})
+Ren en_src en 1k
+
+.csparam tx0c={tx0} treadc={tread} tslotc={tslot} tstopc={tstop}
+.control
+set wr_singlescale
+save v(cola) v(colavg) v(vadc)
+echo "timing $&tx0c $&treadc $&tslotc"
+tran 20n $&tstopc
+wrdata mismatch.txt v(cola) v(colavg) v(vadc)
+.endc
+.end

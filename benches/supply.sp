@@ -1,0 +1,25 @@
+FERLA supply current over a conversion with every input at full scale
+.include ../cells/ferla_column.spice
+.include column.inc
+.include reads.inc
+.include drive.inc
+
+.param tx0=3u tread=4.2u tslot=2u tadc=470n wadc=1u nslot=2
+.param x0=1.0 x1=1.0 x2=1.0 x3=0 x4=0 x5=0 x6=0 x7=0 x8=0 x9=0
+.param tstop={tread+nslot*tslot}
+
+* power up
+Ven en_src 0 PWL(0 0 10n 0 11n {vddd})
+Ren en_src en 1k
+
+* the second slot is the conversion measured
+.csparam t1={tread+tslot} t2={tread+2*tslot} tstopc={tstop}
+.control
+set wr_singlescale
+save i(vdd)
+echo "timing $&t1 $&t2"
+tran 20n $&tstopc
+let idd = -i(vdd)
+wrdata supply.txt idd
+.endc
+.end

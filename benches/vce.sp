@@ -1,0 +1,28 @@
+FERLA npn collector-emitter voltage through power-up, sleep, wake and both ends of Y
+.include ../cells/ferla_column.spice
+.include column.inc
+.include reads.inc
+.include drive.inc
+
+* VDD ramps over 5 us with every logic input at 0 V (VDDD absent), the macro
+* then sleeps, wakes at ten, and reads Y near 0, Y near 1 and X = -5 mV before
+* it sleeps again at toff.
+.param tvdd=5u tx0={ten+3u} tread={tx0+1.2u} tslot=2u tadc=470n wadc=1u
+.param ten=15u toff={tread+3*tslot} tstop={toff+5u}
+.param x0=0.0204 x1=0 x2=1.0 x3=-0.00625 x4=0 x5=0 x6=0 x7=0 x8=0 x9=0
+
+* logic supply absent until 10 us: EN low, then high at ten
+Ven en_src 0 PWL(0 0 {ten} 0 {ten+1n} {vddd} {toff} {vddd} {toff+1n} 0)
+Ren en_src en 1k
+
+.csparam tstopc={tstop}
+.control
+set wr_singlescale
+echo "npn 7"
+save xdut.vtop xdut.ix xdut.ix0 xdut.iref xdut.sum xdut.xdiv.col3 xdut.xbias.xvt.ref xdut.xbias.xvt.mid xdut.xbias.xvt.tail xdut.xbias.nq
+tran 20n $&tstopc
+let zero = 0*xdut.vtop
+* collector, base and emitter of Q1 to Q4 and the bias block's three npns
+wrdata vce.txt xdut.vtop xdut.vtop xdut.ix xdut.vtop xdut.vtop xdut.ix0 xdut.xdiv.col3 xdut.ix xdut.iref xdut.sum xdut.ix0 xdut.iref xdut.xbias.xvt.ref xdut.xbias.xvt.ref xdut.xbias.xvt.mid xdut.xbias.xvt.mid xdut.xbias.xvt.mid xdut.xbias.xvt.tail xdut.xbias.nq xdut.xbias.nq zero
+.endc
+.end

@@ -1,0 +1,1 @@
+"""FERLA measurement and model code."""

@@ -1,0 +1,178 @@
+"""Figures computed from ngspice results."""
+import math
+import os
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """A figure that cannot be computed from the data given."""
+
+
+def read_table(path, columns):
+    """Read an ngspice wrdata file written with wr_singlescale.
+
+    Returns a dict of arrays: 'x' for the scale and one entry per column name.
+    """
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path}: garbled ({error})") from None
+    if data.size == 0:
+        raise MeasureError(f"{path}: empty")
+    if data.shape[1] != len(columns) + 1:
+        raise MeasureError(f"{path}: {data.shape[1]} columns, expected {len(columns) + 1}")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: holds nan or inf")
+    table = {"x": data[:, 0]}
+    for index, name in enumerate(columns):
+        table[name] = data[:, index + 1]
+    return table
+
+
+def read_values(path, names):
+    """Read 'name = value' lines that a deck wrote with echo, all names required."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    values = {}
+    with open(path) as handle:
+        for line in handle:
+            if "=" not in line:
+                continue
+            key, _, text = line.partition("=")
+            try:
+                values[key.strip()] = float(text.split()[0])
+            except (ValueError, IndexError):
+                raise MeasureError(f"{path}: unparsed line {line.strip()!r}") from None
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"{path}: no value for {', '.join(missing)}")
+    for name in names:
+        if not math.isfinite(values[name]):
+            raise MeasureError(f"{path}: {name} is not finite")
+    return values
+
+
+def law(x, x0):
+    """Y = X/(X+X0), the Michaelis-Menten law."""
+    x = np.asarray(x, dtype=float)
+    x0 = np.asarray(x0, dtype=float)
+    if np.any(x + x0 <= 0):
+        raise MeasureError("X + X0 must be positive")
+    return x / (x + x0)
+
+
+def transfer_error(x, x0, vout, voref=1.2, vfs=1.2):
+    """Worst |Vout - (VOREF + VFS*Y)| in percent of VFS, and its index."""
+    vout = np.asarray(vout, dtype=float)
+    if vout.size == 0:
+        raise MeasureError("no points")
+    error = (vout - (voref + vfs * law(x, x0))) / vfs * 100.0
+    worst = int(np.argmax(np.abs(error)))
+    return float(abs(error[worst])), worst, error
+
+
+def value_at(t, v, when):
+    """Linear interpolation of v at time when, inside the record."""
+    t = np.asarray(t, dtype=float)
+    if when < t[0] or when > t[-1]:
+        raise MeasureError(f"time {when:g} outside the record {t[0]:g} to {t[-1]:g}")
+    return float(np.interp(when, t, v))
+
+
+def settle_time(t, v, edge, end, band, hold=0.1):
+    """Time from edge until v stays within band of its value at end.
+
+    The signal must have stayed inside the band for at least the share hold
+    of the window before end, or it is taken as still moving.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if not t[0] <= edge < end <= t[-1]:
+        raise MeasureError(f"window {edge:g} to {end:g} outside the record")
+    if band <= 0:
+        raise MeasureError("band must be positive")
+    final = value_at(t, v, end)
+    inside = (t >= edge) & (t <= end)
+    times = t[inside]
+    outside = np.abs(v[inside] - final) > band
+    if not outside.any():
+        return 0.0
+    last = int(np.nonzero(outside)[0][-1])
+    if last + 1 >= len(times) or times[last + 1] > end - hold * (end - edge):
+        raise MeasureError("not settled within the window")
+    # interpolate the crossing back into the band
+    t1, t2 = times[last], times[last + 1]
+    d1 = abs(v[inside][last] - final) - band
+    d2 = abs(v[inside][last + 1] - final) - band
+    crossing = t1 + (t2 - t1) * d1 / (d1 - d2) if d1 != d2 else t2
+    return float(crossing - edge)
+
+
+def phase_margin(freq, loop):
+    """Phase margin in degrees of a loop gain T(f), given as complex values.
+
+    The loop is taken as negative feedback with T = -(returned/injected), so a
+    stable loop has T near +|T| at low frequency. The margin is 180 deg plus
+    the phase of T at the first unity-gain crossing.
+    """
+    freq = np.asarray(freq, dtype=float)
+    loop = np.asarray(loop, dtype=complex)
+    if freq.size < 3 or freq.size != loop.size:
+        raise MeasureError("loop gain needs matching frequency and gain arrays")
+    magnitude = np.abs(loop)
+    if magnitude[0] <= 1:
+        raise MeasureError("loop gain is below unity at the lowest frequency")
+    below = np.nonzero(magnitude <= 1)[0]
+    if below.size == 0:
+        raise MeasureError("loop gain never falls to unity")
+    k = int(below[0])
+    phase = np.unwrap(np.angle(loop))
+    # interpolate on log scales between k-1 and k
+    m1, m2 = math.log(magnitude[k - 1]), math.log(magnitude[k])
+    share = m1 / (m1 - m2) if m1 != m2 else 1.0
+    crossing_phase = phase[k - 1] + share * (phase[k] - phase[k - 1])
+    # start from the low-frequency phase so that a loop written either sign reads alike
+    start = phase[0]
+    lag = math.degrees(start - crossing_phase)
+    return float(180.0 - lag)
+
+
+def mean_value(t, v, start, stop):
+    """Time average of v over [start, stop]."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} outside the record")
+    inside = (t > start) & (t < stop)
+    grid = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]))
+    return float(np.trapezoid(values, grid) / (stop - start))
+
+
+def window_min(t, v, start, stop):
+    """Lowest value of v over [start, stop], end points interpolated."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} outside the record")
+    inside = (t > start) & (t < stop)
+    values = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]))
+    return float(values.min())
+
+
+def rms_noise(freq, density, low, high):
+    """RMS of a noise density (V/sqrt(Hz)) integrated from low to high."""
+    freq = np.asarray(freq, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if freq[0] > low or freq[-1] < high:
+        raise MeasureError(f"spectrum {freq[0]:g} to {freq[-1]:g} Hz does not cover {low:g} to {high:g} Hz")
+    if np.any(density < 0):
+        raise MeasureError("negative noise density")
+    inside = (freq >= low) & (freq <= high)
+    grid = freq[inside]
+    power = density[inside] ** 2
+    # integrate on log frequency, where ngspice spaces its points
+    return float(math.sqrt(np.trapezoid(power * grid, np.log(grid))))

@@ -1,0 +1,145 @@
+"""Known-answer tests of the figures computed from ngspice results."""
+import math
+import os
+
+import numpy as np
+import pytest
+
+from ferla import measure
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def test_transfer_error_is_zero_on_the_law():
+    x = np.array([0.02, 0.3, 1.0])
+    x0 = np.array([0.1, 0.3, 0.6])
+    vout = 1.2 + 1.2 * x / (x + x0)
+    worst, index, _ = measure.transfer_error(x, x0, vout)
+    assert worst == pytest.approx(0.0, abs=1e-9)
+
+
+def test_transfer_error_finds_the_worst_point_in_both_orders():
+    x = np.array([0.1, 0.5])
+    x0 = np.array([0.3, 0.3])
+    ideal = 1.2 + 1.2 * x / (x + x0)
+    worst, index, _ = measure.transfer_error(x, x0, ideal + np.array([0.012, -0.024]))
+    assert worst == pytest.approx(2.0) and index == 1
+    worst, index, _ = measure.transfer_error(x[::-1], x0, ideal[::-1] + np.array([-0.024, 0.012]))
+    assert worst == pytest.approx(2.0) and index == 0
+
+
+def test_transfer_error_catches_swapped_inputs_and_doubled_scale():
+    x, x0 = np.array([0.2]), np.array([0.6])
+    vout = 1.2 + 1.2 * 0.25
+    swapped, _, _ = measure.transfer_error(x0, x, [vout])
+    assert swapped > 40
+    doubled, _, _ = measure.transfer_error(x, x0, [1.2 + 2.4 * 0.25])
+    assert doubled == pytest.approx(25.0)
+
+
+def test_law_rejects_a_zero_sum():
+    with pytest.raises(measure.MeasureError):
+        measure.law([0.0], [0.0])
+
+
+def test_settle_time_of_an_exponential():
+    t = np.linspace(0, 5e-6, 50001)
+    tau = 100e-9
+    v = np.where(t < 1e-6, 0.0, 1.0 - np.exp(-(t - 1e-6) / tau))
+    settled = measure.settle_time(t, v, 1e-6, 5e-6, 0.005)
+    assert settled == pytest.approx(tau * math.log(200), rel=1e-3)
+
+
+def test_settle_time_of_a_falling_step_with_overshoot():
+    t = np.linspace(0, 4e-6, 40001)
+    after = np.clip(t - 1e-6, 0, None)
+    v = np.where(t < 1e-6, 1.0, 0.1 * np.exp(-after / 200e-9) * np.cos(2 * np.pi * after / 400e-9))
+    settled = measure.settle_time(t, v, 1e-6, 4e-6, 0.01)
+    assert 0.38e-6 < settled < 0.47e-6
+    # a band twice as wide settles sooner, never later
+    assert measure.settle_time(t, v, 1e-6, 4e-6, 0.02) < settled
+
+
+def test_settle_time_fails_when_still_moving():
+    t = np.linspace(0, 1e-6, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(t, t * 1e6, 0.0, 1e-6, 1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(t, t, 0.5e-6, 2e-6, 1e-3)
+
+
+def two_pole_loop(gain, p1, p2, freq):
+    s = 2j * np.pi * freq
+    return gain / ((1 + s / (2 * np.pi * p1)) * (1 + s / (2 * np.pi * p2)))
+
+
+def test_phase_margin_of_a_two_pole_loop():
+    freq = np.logspace(0, 9, 2001)
+    loop = two_pole_loop(1000.0, 1e3, 1e6, freq)
+    # unity crossing near 786 kHz, where the second pole adds 38.2 deg of lag
+    crossing = freq[np.argmin(np.abs(np.abs(loop) - 1))]
+    expected = 180 - math.degrees(math.atan(crossing / 1e3) + math.atan(crossing / 1e6))
+    assert measure.phase_margin(freq, loop) == pytest.approx(expected, abs=0.5)
+    # written as the returned signal, with its sign, it reads the same
+    assert measure.phase_margin(freq, -loop) == pytest.approx(expected, abs=0.5)
+
+
+def test_phase_margin_falls_as_the_second_pole_comes_in():
+    freq = np.logspace(0, 9, 2001)
+    wide = measure.phase_margin(freq, two_pole_loop(1000.0, 1e3, 10e6, freq))
+    narrow = measure.phase_margin(freq, two_pole_loop(1000.0, 1e3, 0.5e6, freq))
+    assert wide > 80 and narrow < 40
+
+
+def test_phase_margin_needs_a_crossing():
+    freq = np.logspace(0, 3, 10)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(freq, np.full(10, 10.0 + 0j))
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(freq, np.full(10, 0.5 + 0j))
+
+
+def test_mean_value_of_a_square_wave():
+    t = np.array([0, 1e-6, 1e-6, 3e-6, 3e-6, 4e-6])
+    v = np.array([10e-6, 10e-6, 30e-6, 30e-6, 10e-6, 10e-6])
+    assert measure.mean_value(t, v, 0, 4e-6) == pytest.approx(20e-6)
+    assert measure.mean_value(t, v, 0.5e-6, 3.5e-6) == pytest.approx(70e-6 / 3)
+
+
+def test_rms_noise_of_a_white_density():
+    freq = np.logspace(0, 8, 801)
+    density = np.full(freq.size, 100e-9)
+    rms = measure.rms_noise(freq, density, 1, 10e6)
+    assert rms == pytest.approx(100e-9 * math.sqrt(10e6 - 1), rel=1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.rms_noise(freq, density, 1, 1e9)
+
+
+def test_read_table_reads_a_known_file():
+    table = measure.read_table(os.path.join(CASES, "wrdata_good.txt"), ["a", "b"])
+    assert table["x"].tolist() == [0.0, 1e-9]
+    assert table["b"].tolist() == [2.0, 4.0]
+
+
+@pytest.mark.parametrize("name", ["wrdata_garbled.txt", "wrdata_short.txt", "wrdata_nan.txt", "absent.txt"])
+def test_read_table_rejects_bad_files(name):
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(os.path.join(CASES, name), ["a", "b"])
+
+
+def test_read_values_needs_every_name():
+    values = measure.read_values(os.path.join(CASES, "values_good.txt"), ["vout0", "vout1"])
+    assert values["vout1"] == pytest.approx(2.25)
+    with pytest.raises(measure.MeasureError):
+        measure.read_values(os.path.join(CASES, "values_good.txt"), ["vout2"])
+    with pytest.raises(measure.MeasureError):
+        measure.read_values(os.path.join(CASES, "values_garbled.txt"), ["vout0"])
+
+
+def test_window_min_sees_a_dip_inside_and_ignores_one_outside():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    v = np.array([1.0, 0.2, 1.0, 0.5, 1.0])
+    assert measure.window_min(t, v, 1.5, 3.5) == pytest.approx(0.5)
+    assert measure.window_min(t, v, 0.0, 4.0) == pytest.approx(0.2)
+    with pytest.raises(measure.MeasureError):
+        measure.window_min(t, v, 3.0, 5.0)

@@ -1,0 +1,150 @@
+"""Bench figures from synthetic run folders with known answers."""
+import math
+import os
+
+import numpy as np
+import pytest
+
+from ferla import measure, post
+
+
+def write(folder, name, columns):
+    data = np.column_stack(columns)
+    np.savetxt(os.path.join(folder, name), data)
+
+
+def log(folder, *lines):
+    with open(os.path.join(folder, "run.log"), "w") as handle:
+        handle.write("Circuit: synthetic\n" + "\n".join(lines) + "\n")
+
+
+def column_run(folder, name, x0, xs, vouts, tx0=3e-6, tread=4.2e-6, tslot=1.8e-6):
+    """Column levels and ADC samples that a column-driven deck would write."""
+    t = np.linspace(0, tread + len(xs) * tslot, 20001)
+    colavg = np.where(t < tx0 + 300e-9, 2.0 - x0, 2.0)
+    cola = np.full(t.size, 2.1)
+    vadc = np.full(t.size, 1.2)
+    for slot, (x, vout) in enumerate(zip(xs, vouts)):
+        start = tread + slot * tslot
+        cola[(t >= start - 50e-9) & (t < start + 200e-9)] = 2.1 - x
+        vadc[(t >= start + 470e-9)] = vout
+    write(folder, name, [t, cola, colavg, vadc])
+
+
+def law_out(x, x0):
+    return 1.2 + 1.2 * x / (x + x0)
+
+
+def test_transfer_reads_the_worst_of_three_runs(tmp_path):
+    log(tmp_path, "timing 3e-6 4.2e-6 1.8e-6 2")
+    column_run(tmp_path, "transfer_0.txt", 0.24, [0.016, 0.8], [law_out(0.016, 0.24), law_out(0.8, 0.24)])
+    column_run(tmp_path, "transfer_1.txt", 0.48, [0.016, 0.8], [law_out(0.016, 0.48) + 0.024, law_out(0.8, 0.48)])
+    column_run(tmp_path, "transfer_2.txt", 0.08, [0.016, 0.32], [law_out(0.016, 0.08), law_out(0.32, 0.08) - 0.012])
+    figures = post.transfer(str(tmp_path))
+    assert figures["error_pct_fs"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_transfer_fails_without_its_timing_line(tmp_path):
+    log(tmp_path, "nothing here")
+    with pytest.raises(measure.MeasureError):
+        post.transfer(str(tmp_path))
+
+
+def test_transfer_fails_on_a_missing_run(tmp_path):
+    log(tmp_path, "timing 3e-6 4.2e-6 1.8e-6 2")
+    column_run(tmp_path, "transfer_0.txt", 0.24, [0.016, 0.8], [1.3, 2.0])
+    with pytest.raises(measure.MeasureError):
+        post.transfer(str(tmp_path))
+
+
+def test_swing_divides_by_the_high_end_y(tmp_path):
+    log(tmp_path, "timing 3e-6 4.2e-6 1.8e-6")
+    column_run(tmp_path, "swing_0.txt", 0.24, [0.0], [1.21])
+    column_run(tmp_path, "swing_1.txt", 0.8 / 49, [0.8], [1.21 + 0.98 * 1.1])
+    assert post.swing(str(tmp_path))["swing_v"] == pytest.approx(1.1, rel=1e-3)
+
+
+def test_mismatch_reports_the_output_in_percent(tmp_path):
+    log(tmp_path, "timing 3e-6 4.2e-6 1.8e-6")
+    column_run(tmp_path, "mismatch.txt", 0.24, [0.24], [1.2 + 0.6 * 1.01])
+    assert post.mismatch(str(tmp_path))["out_pct_fs"] == pytest.approx(50.5, abs=1e-6)
+
+
+def test_chain_uses_the_photodiode_drops(tmp_path):
+    tpr, tf, tread, tslot = 2e-6, 103e-6, 104e-6, 2e-6
+    log(tmp_path, f"timing {tpr} {tf} {tread} {tslot}")
+    t = np.linspace(0, tread + 4 * tslot, 40001)
+    drops = [0.1, 0.3, 0.55, 0.8]
+    mean = np.mean(drops)
+    pds = [np.where(t < tpr + 1e-6, 3.3, 3.3 - d * np.clip((t - tpr - 1e-6) / (tf - tpr - 1e-6), 0, 1)) for d in drops]
+    vadc = np.full(t.size, 1.2)
+    for slot, d in enumerate(drops):
+        vadc[t >= tread + slot * tslot + 0.4e-6] = law_out(d, mean) + (0.012 if slot == 2 else 0.0)
+    write(tmp_path, "chain.txt", [t] + pds + [vadc])
+    assert post.chain(str(tmp_path))["error_pct_fs"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_settle_takes_the_slowest_read(tmp_path):
+    tx0, tread, tslot = 3e-6, 4.2e-6, 2e-6
+    log(tmp_path, f"timing {tx0} {tread} {tslot} 2")
+    t = np.linspace(0, tread + 2 * tslot, 80001)
+    for run, tau in ((0, 50e-9), (1, 100e-9)):
+        out = np.full(t.size, 1.2)
+        rise = tread + 470e-9
+        out = np.where(t >= rise, 2.16 - 0.96 * np.exp(-(t - rise) / tau), out)
+        fall = tread + tslot + 200e-9
+        out = np.where(t >= fall, 1.2 + (out[np.searchsorted(t, fall)] - 1.2) * np.exp(-(t - fall) / tau), out)
+        write(tmp_path, f"settle_{run}.txt", [t, out])
+    expected = 100e-9 * math.log(0.96 / 0.006)
+    assert post.settle(str(tmp_path))["t_settle_us"] == pytest.approx(expected * 1e6, rel=0.02)
+
+
+def test_vce_takes_collector_minus_emitter_not_the_reverse(tmp_path):
+    log(tmp_path, "npn 2")
+    t = np.linspace(0, 1e-6, 11)
+    collector = np.full(t.size, 1.2)
+    emitter = np.full(t.size, 0.5)
+    emitter[5] = -0.3
+    write(tmp_path, "vce.txt", [t, collector, collector, emitter, collector, collector + 0.8, collector + 0.1])
+    figures = post.vce(str(tmp_path))
+    assert figures["vce_max_v"] == pytest.approx(1.5)
+
+
+def test_stability_reports_the_worst_transconductor_loop(tmp_path):
+    log(tmp_path, "gmloops 2")
+    freq = np.logspace(0, 9, 901)
+    for name, second in (("buffer", 20e6), ("gm_hx", 5e6), ("gm_lx", 50e6)):
+        s = 2j * np.pi * freq
+        loop = 1e3 / ((1 + s / (2 * np.pi * 1e3)) * (1 + s / (2 * np.pi * second)))
+        write(tmp_path, f"{name}.txt", [freq, loop.real, loop.imag])
+    figures = post.stability(str(tmp_path))
+    assert figures["pm_gm_deg"] < figures["pm_buffer_deg"]
+    assert figures["pm_gm_deg"] == pytest.approx(
+        measure.phase_margin(freq, 1e3 / ((1 + 1j * freq / 1e3) * (1 + 1j * freq / 5e6))), abs=0.1)
+    os.remove(os.path.join(tmp_path, "gm_lx.txt"))
+    with pytest.raises(measure.MeasureError):
+        post.stability(str(tmp_path))
+
+
+def test_noise_adds_ktc_to_the_integrated_density(tmp_path):
+    log(tmp_path, "ktc 0.24 0.24 200e-15")
+    freq = np.logspace(0, 8, 801)
+    write(tmp_path, "noise.txt", [freq, np.full(freq.size, 100e-9)])
+    electronic = 100e-9 * math.sqrt(10e6 - 1)
+    sampled = math.sqrt(4 * 1.380649e-23 * 300 / 200e-15) * 1.2 * 0.24 / 0.48 ** 2
+    assert post.noise(str(tmp_path))["vn_mvrms"] == pytest.approx(math.hypot(electronic, sampled) * 1e3, rel=1e-3)
+
+
+def test_startup_normalises_to_the_settled_zero_state(tmp_path):
+    log(tmp_path, "windows 5e-6 20e-6 3e-6 1e-6 2e-6 30e-6")
+    t = np.linspace(0, 31e-6, 3101)
+    flat = np.full(t.size, 1e-6)
+    dipped = flat.copy()
+    dipped[(t > 21e-6) & (t < 21.5e-6)] = 0.8e-6
+    write(tmp_path, "startup.txt", [t, flat, flat, dipped, flat, flat, flat, flat, flat])
+    assert post.startup(str(tmp_path))["bias_ratio_min"] == pytest.approx(0.8, abs=1e-6)
+
+
+def test_main_fails_on_a_folder_without_results(tmp_path, capsys):
+    assert post.main(["post", "chain", str(tmp_path)]) == 1
+    assert post.main(["post", "nosuchbench", str(tmp_path)]) == 2

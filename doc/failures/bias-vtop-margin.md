@@ -1,0 +1,5 @@
+# VTOP loop had 12 degrees of margin at no load
+
+**Cause:** the nulling resistor was too small and the pass device carried too little current at zero load.
+
+**Fix:** a six-unit nulling resistor and a 3 uA bleed give at least 48 degrees at every corner with 0 and 22 uA of load.
