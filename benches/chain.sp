@@ -16,11 +16,13 @@ Iph11 pd11 0 PWL(0 0 {tpr} 0 {tpr+1n} {0.80*cint/texp})
 
 
 .csparam tprc={tpr} tfc={tf} tr0c={tr0} tslotc={tslot} tendc={tend}
+* KLU and a start from all nodes at 0 V, as at VDD = 0, keep the npn13G2 from stalling
+.options klu
 .control
 set wr_singlescale
 save v(pd00) v(pd01) v(pd10) v(pd11) v(vadc)
 echo "timing $&tprc $&tfc $&tr0c $&tslotc"
-tran 20n $&tendc 0 20n
+tran 20n $&tendc 0 20n uic
 wrdata chain.txt v(pd00) v(pd01) v(pd10) v(pd11) v(vadc)
 .endc
 .end

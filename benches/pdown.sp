@@ -9,11 +9,13 @@ FERLA power-down current with the pixels reset and EN low
 .param tstop=40u
 
 .csparam t1=20u t2={tstop} tstopc={tstop}
+* KLU and a start from all nodes at 0 V, as at VDD = 0, keep the npn13G2 from stalling
+.options klu
 .control
 set wr_singlescale
 save i(vdd)
 echo "timing $&t1 $&t2"
-tran 100n $&tstopc
+tran 100n $&tstopc uic
 let idd = -i(vdd)
 wrdata pdown.txt idd
 .endc

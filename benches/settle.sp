@@ -14,17 +14,19 @@ Ven en_src 0 PWL(0 0 10n 0 11n {vddd})
 Ren en_src en 1k
 
 .csparam tx0c={tx0} treadc={tread} tslotc={tslot} tstopc={tstop} nslotc={nslot}
+* KLU and a start from all nodes at 0 V, as at VDD = 0, keep the npn13G2 from stalling
+.options klu
 .control
 set wr_singlescale
 save v(out)
 echo "timing $&tx0c $&treadc $&tslotc $&nslotc"
-tran 5n $&tstopc
+tran 5n $&tstopc uic
 wrdata settle_0.txt v(out)
 alterparam x0=0.1
 alterparam x1=0.02
 alterparam x3=0.02
 reset
-tran 5n $&tstopc
+tran 5n $&tstopc uic
 wrdata settle_1.txt v(out)
 .endc
 .end

@@ -14,11 +14,13 @@ Ren en_src en 1k
 
 * the second slot is the conversion measured
 .csparam t1={tread+tslot} t2={tread+2*tslot} tstopc={tstop}
+* KLU and a start from all nodes at 0 V, as at VDD = 0, keep the npn13G2 from stalling
+.options klu
 .control
 set wr_singlescale
 save i(vdd)
 echo "timing $&t1 $&t2"
-tran 20n $&tstopc
+tran 20n $&tstopc uic
 let idd = -i(vdd)
 wrdata supply.txt idd
 .endc

@@ -14,16 +14,18 @@ Ven en_src 0 PWL(0 0 10n 0 11n {vddd})
 Ren en_src en 1k
 
 .csparam tx0c={tx0} treadc={tread} tslotc={tslot} tstopc={tstop}
+* KLU and a start from all nodes at 0 V, as at VDD = 0, keep the npn13G2 from stalling
+.options klu
 .control
 set wr_singlescale
 save v(cola) v(colavg) v(vadc)
 echo "timing $&tx0c $&treadc $&tslotc"
-tran 20n $&tstopc
+tran 20n $&tstopc uic
 wrdata swing_0.txt v(cola) v(colavg) v(vadc)
 alterparam x0=0.0204
 alterparam x1=1.0
 reset
-tran 20n $&tstopc
+tran 20n $&tstopc uic
 wrdata swing_1.txt v(cola) v(colavg) v(vadc)
 .endc
 .end

@@ -14,15 +14,17 @@ Ven en_src 0 PWL(0 0 10n 0 11n {vddd})
 Ren en_src en 1k
 
 .csparam tx0c={tx0} treadc={tread} tslotc={tslot} tstopc={tstop} nptsc={npts}
+* KLU and a start from all nodes at 0 V, as at VDD = 0, keep the npn13G2 from stalling
+.options klu
 .control
 set wr_singlescale
 save v(cola) v(colavg) v(vadc)
 echo "timing $&tx0c $&treadc $&tslotc $&nptsc"
-tran 20n $&tstopc
+tran 20n $&tstopc uic
 wrdata transfer_0.txt v(cola) v(colavg) v(vadc)
 alterparam x0=0.6
 reset
-tran 20n $&tstopc
+tran 20n $&tstopc uic
 wrdata transfer_1.txt v(cola) v(colavg) v(vadc)
 alterparam x0=0.1
 alterparam x4=0.15
@@ -30,7 +32,7 @@ alterparam x5=0.2
 alterparam x6=0.3
 alterparam x7=0.4
 reset
-tran 20n $&tstopc
+tran 20n $&tstopc uic
 wrdata transfer_2.txt v(cola) v(colavg) v(vadc)
 .endc
 .end

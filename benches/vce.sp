@@ -16,11 +16,13 @@ Ven en_src 0 PWL(0 0 {ten} 0 {ten+1n} {vddd} {toff} {vddd} {toff+1n} 0)
 Ren en_src en 1k
 
 .csparam tstopc={tstop}
+* KLU and a start from all nodes at 0 V, as at VDD = 0, keep the npn13G2 from stalling
+.options klu
 .control
 set wr_singlescale
 echo "npn 7"
 save xdut.vtop xdut.ix xdut.ix0 xdut.iref xdut.sum xdut.xdiv.col3 xdut.xbias.xvt.ref xdut.xbias.xvt.mid xdut.xbias.xvt.tail xdut.xbias.nq
-tran 20n $&tstopc
+tran 20n $&tstopc uic
 let zero = 0*xdut.vtop
 * collector, base and emitter of Q1 to Q4 and the bias block's three npns
 wrdata vce.txt xdut.vtop xdut.vtop xdut.ix xdut.vtop xdut.vtop xdut.ix0 xdut.xdiv.col3 xdut.ix xdut.iref xdut.sum xdut.ix0 xdut.iref xdut.xbias.xvt.ref xdut.xbias.xvt.ref xdut.xbias.xvt.mid xdut.xbias.xvt.mid xdut.xbias.xvt.mid xdut.xbias.xvt.tail xdut.xbias.nq xdut.xbias.nq zero

@@ -14,16 +14,18 @@ Ven en_src 0 PWL(0 0 10n 0 11n {vddd} {toff} {vddd} {toff+1n} 0 {ten} 0 {ten+1n}
 Ren en_src en 1k
 
 .csparam tenc={ten} tendc={tend}
+* KLU and a start from all nodes at 0 V, as at VDD = 0, keep the npn13G2 from stalling
+.options klu
 .control
 set wr_singlescale
 save v(out)
 echo "timing $&tenc $&tendc"
-tran 10n $&tendc
+tran 10n $&tendc uic
 wrdata wake_0.txt v(out)
 alterparam x0=0.2
 alterparam x1=0.8
 reset
-tran 10n $&tendc
+tran 10n $&tendc uic
 wrdata wake_1.txt v(out)
 .endc
 .end

@@ -168,6 +168,11 @@ XMK6 kick en nb vss sg13_hv_nmos w=1u l=2u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.
 XMK7 ready sense vdd vdd sg13_hv_pmos w=1u l=2u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 XMK8 ready sense vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 
+* Decouple the unit biases: the column sinks' drains swing 2 V at every row
+* select and kick vbn through their gate-drain capacitance.
+XCVBN vbn vss cap_cmim w=26u l=26u
+XCVBP vbp vdd cap_cmim w=26u l=26u
+
 * power-down clamps
 XMD1 nb enb vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 XMD2 nq enb vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u

@@ -92,4 +92,6 @@ test or run that covers it. The bench names are those of ``signoff/ferla.toml``.
      - Misses settling
      - A keep-alive current flows in the output mirror at X = 0 and is returned at the
        output.
-     - settle bench, dim read at X = 2%, X0 = 10% from the clamp (X = 0)
+     - settle bench, dim read at X = 2%, X0 = 10% from the clamp (X = 0). The start from a
+       -5 mV offset was run only in the transconductor's own block bench (232 to 301 ns at the
+       three corners), so it is listed in ``signoff/pending``

@@ -140,8 +140,8 @@ def phase_margin(freq, loop):
     return float(180.0 - lag)
 
 
-def mean_value(t, v, start, stop):
-    """Time average of v over [start, stop]."""
+def window(t, v, start, stop):
+    """Samples of v over [start, stop], with the end points interpolated."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if not t[0] <= start < stop <= t[-1]:
@@ -149,18 +149,18 @@ def mean_value(t, v, start, stop):
     inside = (t > start) & (t < stop)
     grid = np.concatenate(([start], t[inside], [stop]))
     values = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]))
+    return grid, values
+
+
+def mean_value(t, v, start, stop):
+    """Time average of v over [start, stop]."""
+    grid, values = window(t, v, start, stop)
     return float(np.trapezoid(values, grid) / (stop - start))
 
 
 def window_min(t, v, start, stop):
-    """Lowest value of v over [start, stop], end points interpolated."""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if not t[0] <= start < stop <= t[-1]:
-        raise MeasureError(f"window {start:g} to {stop:g} outside the record")
-    inside = (t > start) & (t < stop)
-    values = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]))
-    return float(values.min())
+    """Lowest value of v over [start, stop]."""
+    return float(window(t, v, start, stop)[1].min())
 
 
 def rms_noise(freq, density, low, high):
