@@ -16,7 +16,7 @@ Iph11 pd11 0 PWL(0 0 {tpr} 0 {tpr+1n} {0.80*cint/texp})
 
 
 .csparam tprc={tpr} tfc={tf} tr0c={tr0} tslotc={tslot} tendc={tend}
-* KLU and a start from all nodes at 0 V, as at VDD = 0, keep the npn13G2 from stalling
+* KLU and a start from all nodes at 0 V, as at VDD = 0, help the npn13G2 converge
 .options klu
 .control
 set wr_singlescale

@@ -1,23 +1,25 @@
 * FERLA column under test, with its references and the ADC load
 
 * supplies; bench followers and the ADC run from vbench, outside the macro's current
-* Every run powers up from 0 V over tvdd, as a sensor does.
-.param tvdd=1u
+* Every run powers up from 0 V over tvdd, as a sensor does. The references and
+* the bench's own supply ramp with VDD, so that no input sits above an unpowered
+* well and forward-biases it.
+.param tvdd=20n
 Vdd vdd 0 PWL(0 0 {tvdd} {vdd})
 Vss vss 0 0
-Vbench vbench 0 {vdd}
+Vbench vbench 0 PWL(0 0 {tvdd} {vdd})
 
 * references through 1 kOhm and 10 pF
-Vcm vcm_src 0 1.4
+Vcm vcm_src 0 PWL(0 0 {tvdd} 1.4)
 Rcm vcm_src vcm 1k
 Ccm vcm 0 10p
-Vrefp vrefp_src 0 1.8
+Vrefp vrefp_src 0 PWL(0 0 {tvdd} 1.8)
 Rrefp vrefp_src vrefp 1k
 Crefp vrefp 0 10p
-Vrefn vrefn_src 0 1.0
+Vrefn vrefn_src 0 PWL(0 0 {tvdd} 1.0)
 Rrefn vrefn_src vrefn 1k
 Crefn vrefn 0 10p
-Voref voref_src 0 1.2
+Voref voref_src 0 PWL(0 0 {tvdd} 1.2)
 Roref voref_src voref 1k
 Coref voref 0 10p
 

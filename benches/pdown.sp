@@ -9,7 +9,7 @@ FERLA power-down current with the pixels reset and EN low
 .param tstop=40u
 
 .csparam t1=20u t2={tstop} tstopc={tstop}
-* KLU and a start from all nodes at 0 V, as at VDD = 0, keep the npn13G2 from stalling
+* KLU and a start from all nodes at 0 V, as at VDD = 0, help the npn13G2 converge
 .options klu
 .control
 set wr_singlescale

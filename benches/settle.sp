@@ -9,12 +9,12 @@ FERLA settling: Y steps 0 to 0.8 and back, and a dim read at X0 = 10%
 .param x0=0.2 x1=0.8 x2=0 x3=0.8 x4=0 x5=0 x6=0 x7=0 x8=0 x9=0
 .param tstop={tread+nslot*tslot}
 
-* power up
-Ven en_src 0 PWL(0 0 10n 0 11n {vddd})
+* EN rises once VDD is up
+Ven en_src 0 PWL(0 0 1.2u 0 1.201u {vddd})
 Ren en_src en 1k
 
 .csparam tx0c={tx0} treadc={tread} tslotc={tslot} tstopc={tstop} nslotc={nslot}
-* KLU and a start from all nodes at 0 V, as at VDD = 0, keep the npn13G2 from stalling
+* KLU and a start from all nodes at 0 V, as at VDD = 0, help the npn13G2 converge
 .options klu
 .control
 set wr_singlescale

@@ -8,13 +8,13 @@ FERLA supply current over a conversion with every input at full scale
 .param x0=1.0 x1=1.0 x2=1.0 x3=0 x4=0 x5=0 x6=0 x7=0 x8=0 x9=0
 .param tstop={tread+nslot*tslot}
 
-* power up
-Ven en_src 0 PWL(0 0 10n 0 11n {vddd})
+* EN rises once VDD is up
+Ven en_src 0 PWL(0 0 1.2u 0 1.201u {vddd})
 Ren en_src en 1k
 
 * the second slot is the conversion measured
 .csparam t1={tread+tslot} t2={tread+2*tslot} tstopc={tstop}
-* KLU and a start from all nodes at 0 V, as at VDD = 0, keep the npn13G2 from stalling
+* KLU and a start from all nodes at 0 V, as at VDD = 0, help the npn13G2 converge
 .options klu
 .control
 set wr_singlescale

@@ -9,12 +9,12 @@ FERLA transfer: X against three values of X0
 .param x1=0.02 x2=0.05 x3=0.1 x4=0.2 x5=0.4 x6=0.7 x7=1.0 x8=0 x9=0
 .param tstop={tread+npts*tslot}
 
-* power up
-Ven en_src 0 PWL(0 0 10n 0 11n {vddd})
+* EN rises once VDD is up
+Ven en_src 0 PWL(0 0 1.2u 0 1.201u {vddd})
 Ren en_src en 1k
 
 .csparam tx0c={tx0} treadc={tread} tslotc={tslot} tstopc={tstop} nptsc={npts}
-* KLU and a start from all nodes at 0 V, as at VDD = 0, keep the npn13G2 from stalling
+* KLU and a start from all nodes at 0 V, as at VDD = 0, help the npn13G2 converge
 .options klu
 .control
 set wr_singlescale

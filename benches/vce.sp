@@ -16,7 +16,7 @@ Ven en_src 0 PWL(0 0 {ten} 0 {ten+1n} {vddd} {toff} {vddd} {toff+1n} 0)
 Ren en_src en 1k
 
 .csparam tstopc={tstop}
-* KLU and a start from all nodes at 0 V, as at VDD = 0, keep the npn13G2 from stalling
+* KLU and a start from all nodes at 0 V, as at VDD = 0, help the npn13G2 converge
 .options klu
 .control
 set wr_singlescale

@@ -10,11 +10,11 @@ FERLA wake-up: EN rising with held inputs at Y = 0.2 and Y = 0.8
 .param tadc={ten-tread-100n} wadc=10u
 .param x0=0.4 x1=0.1 x2=0 x3=0 x4=0 x5=0 x6=0 x7=0 x8=0 x9=0
 
-Ven en_src 0 PWL(0 0 10n 0 11n {vddd} {toff} {vddd} {toff+1n} 0 {ten} 0 {ten+1n} {vddd})
+Ven en_src 0 PWL(0 0 1.2u 0 1.201u {vddd} {toff} {vddd} {toff+1n} 0 {ten} 0 {ten+1n} {vddd})
 Ren en_src en 1k
 
 .csparam tenc={ten} tendc={tend}
-* KLU and a start from all nodes at 0 V, as at VDD = 0, keep the npn13G2 from stalling
+* KLU and a start from all nodes at 0 V, as at VDD = 0, help the npn13G2 converge
 .options klu
 .control
 set wr_singlescale
