@@ -19,7 +19,7 @@ Ren en_src en 1k
 set wr_singlescale
 save v(cola) v(colavg) v(vadc)
 echo "timing $&tx0c $&treadc $&tslotc"
-tran 20n $&tstopc uic
+tran 20n $&tstopc 0 10n uic
 wrdata mismatch.txt v(cola) v(colavg) v(vadc)
 .endc
 .end

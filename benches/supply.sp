@@ -20,7 +20,7 @@ Ren en_src en 1k
 set wr_singlescale
 save i(vdd)
 echo "timing $&t1 $&t2"
-tran 20n $&tstopc uic
+tran 20n $&tstopc 0 10n uic
 let idd = -i(vdd)
 wrdata supply.txt idd
 .endc

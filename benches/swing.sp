@@ -20,12 +20,12 @@ Ren en_src en 1k
 set wr_singlescale
 save v(cola) v(colavg) v(vadc)
 echo "timing $&tx0c $&treadc $&tslotc"
-tran 20n $&tstopc uic
+tran 20n $&tstopc 0 10n uic
 wrdata swing_0.txt v(cola) v(colavg) v(vadc)
 alterparam x0=0.0204
 alterparam x1=1.0
 reset
-tran 20n $&tstopc uic
+tran 20n $&tstopc 0 10n uic
 wrdata swing_1.txt v(cola) v(colavg) v(vadc)
 .endc
 .end

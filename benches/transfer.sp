@@ -20,11 +20,11 @@ Ren en_src en 1k
 set wr_singlescale
 save v(cola) v(colavg) v(vadc)
 echo "timing $&tx0c $&treadc $&tslotc $&nptsc"
-tran 20n $&tstopc uic
+tran 20n $&tstopc 0 10n uic
 wrdata transfer_0.txt v(cola) v(colavg) v(vadc)
 alterparam x0=0.6
 reset
-tran 20n $&tstopc uic
+tran 20n $&tstopc 0 10n uic
 wrdata transfer_1.txt v(cola) v(colavg) v(vadc)
 alterparam x0=0.1
 alterparam x4=0.15
@@ -32,7 +32,7 @@ alterparam x5=0.2
 alterparam x6=0.3
 alterparam x7=0.4
 reset
-tran 20n $&tstopc uic
+tran 20n $&tstopc 0 10n uic
 wrdata transfer_2.txt v(cola) v(colavg) v(vadc)
 .endc
 .end

@@ -22,7 +22,7 @@ Ren en_src en 1k
 set wr_singlescale
 echo "npn 7"
 save xdut.vtop xdut.ix xdut.ix0 xdut.iref xdut.sum xdut.xdiv.col3 xdut.xbias.xvt.ref xdut.xbias.xvt.mid xdut.xbias.xvt.tail xdut.xbias.nq
-tran 20n $&tstopc uic
+tran 20n $&tstopc 0 10n uic
 let zero = 0*xdut.vtop
 * collector, base and emitter of Q1 to Q4 and the bias block's three npns
 wrdata vce.txt xdut.vtop xdut.vtop xdut.ix xdut.vtop xdut.vtop xdut.ix0 xdut.xdiv.col3 xdut.ix xdut.iref xdut.sum xdut.ix0 xdut.iref xdut.xbias.xvt.ref xdut.xbias.xvt.ref xdut.xbias.xvt.mid xdut.xbias.xvt.mid xdut.xbias.xvt.mid xdut.xbias.xvt.tail xdut.xbias.nq xdut.xbias.nq zero

@@ -20,12 +20,12 @@ Ren en_src en 1k
 set wr_singlescale
 save v(out)
 echo "timing $&tenc $&tendc"
-tran 10n $&tendc uic
+tran 10n $&tendc 0 10n uic
 wrdata wake_0.txt v(out)
 alterparam x0=0.2
 alterparam x1=0.8
 reset
-tran 10n $&tendc uic
+tran 10n $&tendc 0 10n uic
 wrdata wake_1.txt v(out)
 .endc
 .end

@@ -134,9 +134,11 @@ def phase_margin(freq, loop):
     m1, m2 = math.log(magnitude[k - 1]), math.log(magnitude[k])
     share = m1 / (m1 - m2) if m1 != m2 else 1.0
     crossing_phase = phase[k - 1] + share * (phase[k] - phase[k - 1])
-    # start from the low-frequency phase so that a loop written either sign reads alike
-    start = phase[0]
-    lag = math.degrees(start - crossing_phase)
+    # Take the loop's DC phase as the multiple of 180 deg nearest the lowest
+    # frequency's, so that a loop written either sign reads alike; the sweep
+    # must start well below the dominant pole.
+    reference = math.pi * round(phase[0] / math.pi)
+    lag = math.degrees(reference - crossing_phase)
     return float(180.0 - lag)
 
 

@@ -91,6 +91,14 @@ def test_phase_margin_falls_as_the_second_pole_comes_in():
     assert wide > 80 and narrow < 40
 
 
+def test_phase_margin_with_a_dominant_pole_near_the_sweep_start():
+    freq = np.logspace(2, 9, 1401)
+    loop = two_pole_loop(1e5, 150.0, 10e6, freq)
+    crossing = freq[np.argmin(np.abs(np.abs(loop) - 1))]
+    expected = 180 - math.degrees(math.atan(crossing / 150.0) + math.atan(crossing / 10e6))
+    assert measure.phase_margin(freq, loop) == pytest.approx(expected, abs=0.5)
+
+
 def test_phase_margin_needs_a_crossing():
     freq = np.logspace(0, 3, 10)
     with pytest.raises(measure.MeasureError):
