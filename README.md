@@ -70,7 +70,36 @@ closes the crowbar, which puts VCM +- X/2 on the transconductor. The ADC samples
 
 ## Results
 
-RESULTS
+Every figure below is from the schematic (no layout is drawn yet) and was made by one whole
+`signoff run signoff/ferla.toml` of commit 339184a (1784 s on 8 cores). Its verdict was SIGNOFF
+FAIL only because the pending list had not yet been brought up to date; `signoff/pending` now lists
+every row that failed or could not be measured. A blank cell is a run that ngspice stopped with
+"timestep too small" (see the note on npn13G2 stalls in doc/failures), and a figure in parentheses was printed
+by a bench whose row was not judged because another corner's run stopped.
+
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| function_typical: chain, four reads from the photocurrents | at most 3 % FS | 0.85 | | | met |
+| function_corners: the same at every corner | at most 3 % FS | 0.85 | 0.90 | 0.92 | met |
+| transfer_error: X swept at X0 = 10, 30, 60 % | at most 3 % FS | | | | not measured, pending |
+| output_mismatch: sigma at X = X0 = 30 % (30 seeds, tt) | at most 1 % FS | 1.17 (21 of 30 seeds) | | | not measured, pending |
+| output_swing | at least 1.0 V | (1.12) | (1.09) | | pending |
+| settling to 0.5 % FS into 2 pF | at most 1 us | | (0.95) | | pending |
+| wake_up | at most 5 us | (2.07) | (2.12) | | pending |
+| active_current (tt only) | at most 260 uA | | | | not measured, pending |
+| powerdown_current (ff_hot only) | at most 200 nA | | | 24.2 | met |
+| npn_vce | at most 1.5 V | | | | not measured, pending |
+| buffer_phase_margin | at least 60 deg | 71.2 | 75.3 | 62.3 | met |
+| gm_phase_margin | at least 45 deg | 58.5 | 48.8 | 57.1 | met |
+| bias_startup | at least 0.9 | 0.997 | 0.997 | 0.997 | met |
+| output_noise (stretch, tt only) | at most 1 mV rms | 1.18 | | | missed, gates nothing |
+| model_agreement | at most 1 % FS | | | | model not built, pending |
+| logic rows (bench, checks, reset, route, slack) | | | | | sequencer not built, pending |
+
+The noise figure is an estimate: ngspice's .noise of the held chain (1.13 mV rms) with the sampled
+kT/C of the 200 fF holds added (0.36 mV rms). In the same run the chain's four reads at tt (P00, P01, P10, P11)
+were -0.085, +0.328, +0.732 and +0.847 % FS; the row-1 reads, sampled 260 ns before the
+freeze, read highest.
 
 ## Using it
 
@@ -79,8 +108,11 @@ and pytest, and `signoff`, the project's sign-off tool, which this project needs
 contain. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means
 that everything that failed is on the pending list, `signoff/pending`.
 
-    make main      # the chain and the transfer sweep at tt, and doc/transfer_tt.png
+    make main      # the chain and the transfer sweep at tt, and the plot doc/transfer_tt.png
     make check     # what CI runs: tables, unit tests, the whole sign-off, the pending list
+
+The transfer plot is not in doc/ yet: in the run above ngspice stopped the transfer bench at every
+corner, so `make main` ends with the plot script's error that transfer.csv is missing.
 
 `make sim BENCH=NAME CORNER=tt` runs one bench at one corner, and `make tables` writes the gm/ID,
 ft, VBE and beta tables that the devices were sized from into `build/tables/`.
