@@ -71,9 +71,9 @@ closes the crowbar, which puts VCM +- X/2 on the transconductor. The ADC samples
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet) and was made by one whole
-`signoff run signoff/ferla.toml` of commit 339184a (1784 s on 8 cores). Its verdict was SIGNOFF
-FAIL only because the pending list had not yet been brought up to date; `signoff/pending` now lists
-every row that failed or could not be measured. A blank cell is a run that ngspice stopped with
+`signoff run signoff/ferla.toml` of commit 29f44b6 in a clean clone through `.ci/run` (1489 s on
+8 cores), which ended in SIGNOFF OPEN: every row that failed or could not be measured is listed in
+`signoff/pending`. A blank cell is a run that ngspice stopped with
 "timestep too small" (see the note on npn13G2 stalls in doc/failures), and a figure in parentheses was printed
 by a bench whose row was not judged because another corner's run stopped.
 
