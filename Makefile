@@ -29,15 +29,12 @@ main: frame
 test:
 	$(PYTHON) -m pytest -q tests
 
-# what CI runs: the frame file is as generated, the tests pass, the whole sign-off, the open items
+# the tests that CI runs before sign-off: tables build, the frame file is as generated, unit tests pass
 check: tables
 	mkdir -p build
 	$(PYTHON) scripts/frame.py --out build/frame.inc
 	cmp build/frame.inc benches/frame.inc
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
-	@echo "== signoff/pending"
-	@cat signoff/pending
 
 # every check of the configuration
 signoff: frame

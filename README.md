@@ -109,7 +109,8 @@ contain. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `S
 that everything that failed is on the pending list, `signoff/pending`.
 
     make main      # the chain and the transfer sweep at tt, and the plot doc/transfer_tt.png
-    make check     # what CI runs: tables, unit tests, the whole sign-off, the pending list
+    make check     # the tests that .ci/run calls: tables, frame file, unit tests
+    bash .ci/run   # what CI runs: installs, make check, then signoff run on each configuration
 
 The transfer plot is not in doc/ yet: in the run above ngspice stopped the transfer bench at every
 corner, so `make main` ends with the plot script's error that transfer.csv is missing.
