@@ -3,24 +3,24 @@ PYTHON ?= python3
 CONFIG := signoff/ferla.toml
 CORNER ?= tt
 
-.PHONY: all tables frame sim main test check signoff lock clean
+.PHONY: all tables controls sim main test check signoff lock clean
 
-all: frame test
+all: controls test
 
 # sizing tables from ngspice sweeps at tt
 tables:
 	$(PYTHON) scripts/tables.py --out build/tables
 
-# frame controls of the pixel benches
-frame:
-	$(PYTHON) scripts/frame.py --out benches/frame.inc
+# control sequences of every bench
+controls:
+	$(PYTHON) scripts/controls.py --frame benches/frame.inc --reads benches/reads.inc
 
 # one bench at one corner while designing: make sim BENCH=chain CORNER=tt
-sim: frame
+sim: controls
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # the main job: the chain and the transfer sweep at tt, and the transfer plot
-main: frame
+main: controls
 	signoff sim $(CONFIG) chain --corner tt
 	signoff sim $(CONFIG) transfer --corner tt
 	$(PYTHON) scripts/plot_transfer.py build/signoff/ferla.sim.transfer/spec/transfer/tt doc/transfer_tt.png
@@ -29,15 +29,16 @@ main: frame
 test:
 	$(PYTHON) -m pytest -q tests
 
-# the tests that CI runs before sign-off: tables build, the frame file is as generated, unit tests pass
+# the tests that CI runs before sign-off: tables build, every control file is as generated, unit tests pass
 check: tables
 	mkdir -p build
-	$(PYTHON) scripts/frame.py --out build/frame.inc
+	$(PYTHON) scripts/controls.py --frame build/frame.inc --reads build/reads.inc
 	cmp build/frame.inc benches/frame.inc
+	cmp build/reads.inc benches/reads.inc
 	$(PYTHON) -m pytest -q tests
 
 # every check of the configuration
-signoff: frame
+signoff: controls
 	signoff run $(CONFIG)
 
 lock:

@@ -5,14 +5,16 @@ FERLA chain: one frame from the photocurrents, four reads
 
 * Frame: reset at tpr, 100 us exposure asleep, wake 5 us before the freeze
 .param tpr=2u texp=100u tf={tpr+1u+texp} ten={tf-5u}
-.param tr0={tf+1u} tslot=2u tr1={tr0+tslot} tr2={tr1+tslot} tr3={tr2+tslot} tend={tr3+tslot}
+.param tm={tf+460n} tr0={tf+1u} tslot=2u tr1={tr0+tslot} tr2={tr1+tslot} tr3={tr2+tslot} tend={tr3+tslot}
+.param thold=1.1u tadc=1u
 
-* Photocurrents for drops of 0.10, 0.30, 0.55 and 0.80 V on 100 fF of photodiode and 100 fF of MIM
+* Photocurrents for drops of 0.02, 0.20, 0.40 and 0.50 V on 100 fF of photodiode and
+* 100 fF of MIM: P00 is a dim pixel, near 2% of full scale in a block whose mean is near 30%.
 .param cint=205f
-Iph00 pd00 0 PWL(0 0 {tpr} 0 {tpr+1n} {0.10*cint/texp})
-Iph01 pd01 0 PWL(0 0 {tpr} 0 {tpr+1n} {0.30*cint/texp})
-Iph10 pd10 0 PWL(0 0 {tpr} 0 {tpr+1n} {0.55*cint/texp})
-Iph11 pd11 0 PWL(0 0 {tpr} 0 {tpr+1n} {0.80*cint/texp})
+Iph00 pd00 0 PWL(0 0 {tpr} 0 {tpr+1n} {0.02*cint/texp})
+Iph01 pd01 0 PWL(0 0 {tpr} 0 {tpr+1n} {0.20*cint/texp})
+Iph10 pd10 0 PWL(0 0 {tpr} 0 {tpr+1n} {0.40*cint/texp})
+Iph11 pd11 0 PWL(0 0 {tpr} 0 {tpr+1n} {0.50*cint/texp})
 
 
 .csparam tprc={tpr} tfc={tf} tr0c={tr0} tslotc={tslot} tendc={tend}

@@ -9,7 +9,7 @@ FERLA output noise of the held chain at X = X0 = 30% of full scale
 
 .control
 set wr_singlescale
-echo "ktc 0.24 0.24 200e-15"
+echo "ktc 0.24 0.24 0.5e-12"
 alter vxp acmag = 1
 noise v(out) vxp dec 20 1 10meg
 setplot noise1

@@ -2,14 +2,16 @@ FERLA npn collector-emitter voltage through power-up, sleep, wake and both ends 
 .include ../cells/ferla_column.spice
 .include column.inc
 .include reads.inc
-.include drive.inc
 
 * VDD ramps over 5 us with every logic input at 0 V (VDDD absent), the macro
 * then sleeps, wakes at ten, and reads Y near 0, Y near 1 and X = -5 mV before
 * it sleeps again at toff.
-.param tvdd=5u tx0={ten+3u} tread={tx0+1.2u} tslot=2u tadc=470n wadc=1u
-.param ten=15u toff={tread+3*tslot} tstop={toff+5u}
-.param x0=0.0204 x1=0 x2=1.0 x3=-0.00625 x4=0 x5=0 x6=0 x7=0 x8=0 x9=0
+.param tvdd=5u ten=15u tread={ten+3u} tslot=2.1u thold=1.1u tadc=1u
+.param toff={tread+3*tslot} tstop={toff+5u}
+.param x1=0 a1=0.0204 x2=1.0 a2=0.0204 x3=-0.00625 a3=0.0204
+
+* column followers on the bench supply
+Vcol vcol vbench 0
 
 * logic supply absent until 10 us: EN low, then high at ten
 Ven en_src 0 PWL(0 0 {ten} 0 {ten+1n} {vddd} {toff} {vddd} {toff+1n} 0)

@@ -2,30 +2,31 @@ FERLA wake-up: EN rising with held inputs at Y = 0.2 and Y = 0.8
 .include ../cells/ferla_column.spice
 .include column.inc
 .include reads.inc
-.include drive.inc
 
-* One long read slot holds X and X0 through a 5 us sleep; the ADC switch
-* closes just before EN rises and stays closed.
-.param tx0=3u tread=4.2u tslot=30u toff={tread+2u} ten={toff+5u} tend={ten+8u}
-.param tadc={ten-tread-100n} wadc=10u
-.param x0=0.4 x1=0.1 x2=0 x3=0 x4=0 x5=0 x6=0 x7=0 x8=0 x9=0
+* Each slot samples and reads, sleeps for 5 us from 1.5 us after its crowbar
+* edge with the holds kept, and wakes at tenk; OUT is judged over the 8 us after.
+.param tread=3u tslot=15.4u thold=14.5u tadc=14.5u first=1 count=2
+.param x1=0.1 a1=0.4 x2=0.8 a2=0.2
+.param tsleep=2.32u twake=7.32u ten1={tread+twake} ten2={tread+tslot+twake}
+.param tstop={ten2+8u}
 
-Ven en_src 0 PWL(0 0 1.2u 0 1.201u {vddd} {toff} {vddd} {toff+1n} 0 {ten} 0 {ten+1n} {vddd})
+* column followers on the bench supply
+Vcol vcol vbench 0
+
+* EN rises once VDD is up, and drops for 5 us in each slot
+Ven en_src 0 PWL(0 0 1.2u 0 1.201u {vddd}
++ {tread+tsleep} {vddd} {tread+tsleep+1n} 0 {ten1} 0 {ten1+1n} {vddd}
++ {tread+tslot+tsleep} {vddd} {tread+tslot+tsleep+1n} 0 {ten2} 0 {ten2+1n} {vddd})
 Ren en_src en 1k
 
-.csparam tenc={ten} tendc={tend}
-* KLU and a start from all nodes at 0 V, as at VDD = 0, help the npn13G2 converge
+.csparam treadc={tread} tslotc={tslot} tadcc={tadc} firstc={first} countc={count} twakec={twake} tstopc={tstop}
 .options klu
 .control
 set wr_singlescale
 save v(out)
-echo "timing $&tenc $&tendc"
-tran 10n $&tendc 0 10n uic
-wrdata wake_0.txt v(out)
-alterparam x0=0.2
-alterparam x1=0.8
-reset
-tran 10n $&tendc 0 10n uic
-wrdata wake_1.txt v(out)
+echo "timing $&treadc $&tslotc $&tadcc $&firstc $&countc"
+echo "wake $&twakec 8e-6"
+tran 20n $&tstopc 0 10n uic
+wrdata wake.txt v(out)
 .endc
 .end

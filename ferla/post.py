@@ -35,72 +35,96 @@ def timing(folder, key, count):
     raise measure.MeasureError(f"{path}: no {key} line")
 
 
-def column_reads(table, tx0, tread, tslot, count):
-    """X, X0 and the ADC sample of each read slot of a column-driven run."""
+# column-driven slot: signal samples end at SIGNAL, the read of hold 00 starts at READ
+SIGNAL = 390e-9
+READ = 420e-9
+CROWBAR = READ + 400e-9
+
+
+def slots(folder):
+    """Read slots of a column-driven deck: tread, tslot, tadc and the judged slots."""
+    tread, tslot, tadc, first, count = timing(folder, "timing", 5)
+    if count < 1 or first < 1:
+        raise measure.MeasureError(f"{folder}: no judged slot (first {first:g}, count {count:g})")
+    starts = [tread + (slot - 1) * tslot for slot in range(int(first), int(first + count))]
+    return starts, tadc
+
+
+def column_reads(table, starts, tadc):
+    """X and X0 from the column levels, and the ADC sample, of each read slot."""
     at = lambda name, when: measure.value_at(table["x"], table[name], when)
-    x0 = at("colavg", tx0 + 660e-9) - at("colavg", tx0 + 260e-9)
     points = []
-    for slot in range(count):
-        start = tread + slot * tslot
-        x = at("cola", start + 410e-9) - at("cola", start + 150e-9)
-        points.append((x, x0, at("vadc", start + 1.6e-6)))
+    for start in starts:
+        x = at("cola", start + READ + 360e-9) - at("cola", start + SIGNAL)
+        x0 = at("colavg", start + READ + 360e-9) - at("colavg", start + SIGNAL)
+        points.append((x, x0, at("vadc", start + CROWBAR + tadc + 50e-9)))
     return points
 
 
 def transfer(folder):
-    tx0, tread, tslot, count = timing(folder, "timing", 4)
-    points = []
-    for run in range(3):
-        table = measure.read_table(os.path.join(folder, f"transfer_{run}.txt"), ["cola", "colavg", "vadc"])
-        points += column_reads(table, tx0, tread, tslot, int(count))
+    starts, tadc = slots(folder)
+    names = ["cola", "colavg", "vadc", "xin", "x0in"]
+    table = measure.read_table(os.path.join(folder, "transfer.txt"), names)
+    points = column_reads(table, starts, tadc)
     x, x0, vout = (np.array(column) for column in zip(*points))
+    # what the holds hand the transconductors, just before the ADC opens
+    xin = np.array([measure.value_at(table["x"], table["xin"], start + CROWBAR + tadc) for start in starts])
+    x0in = np.array([measure.value_at(table["x"], table["x0in"], start + CROWBAR + tadc) for start in starts])
     worst, index, error = measure.transfer_error(x, x0, vout, VOREF, VFS)
     with open(os.path.join(folder, "transfer.csv"), "w") as handle:
-        handle.write("x_v,x0_v,vout_v,error_pct_fs\n")
-        for row in zip(x, x0, vout, error):
+        handle.write("x_v,x0_v,xin_v,x0in_v,vout_v,error_pct_fs\n")
+        for row in zip(x, x0, xin, x0in, vout, error):
             handle.write(",".join(f"{value:.6g}" for value in row) + "\n")
+    for row in zip(x, xin, x0, x0in, vout, error):
+        print("read: X {:.4f} V (input {:.4f}), X0 {:.4f} V (input {:.4f}), Vout {:.4f} V, error {:+.3f} % FS".format(*row))
     print(f"worst point: X {x[index]:.4f} V, X0 {x0[index]:.4f} V, Vout {vout[index]:.4f} V")
     return {"error_pct_fs": worst}
 
 
 def mismatch(folder):
-    tx0, tread, tslot = timing(folder, "timing", 3)
+    starts, tadc = slots(folder)
     table = measure.read_table(os.path.join(folder, "mismatch.txt"), ["cola", "colavg", "vadc"])
-    (x, x0, vout), = column_reads(table, tx0, tread, tslot, 1)
+    if len(starts) != 1:
+        raise measure.MeasureError(f"{folder}: mismatch judges one read, the deck gave {len(starts)}")
+    (x, x0, vout), = column_reads(table, starts, tadc)
     return {"out_pct_fs": (vout - VOREF) / VFS * 100.0, "ideal_pct_fs": float(measure.law(x, x0)) * 100.0}
 
 
 def swing(folder):
-    tx0, tread, tslot = timing(folder, "timing", 3)
-    low = measure.read_table(os.path.join(folder, "swing_0.txt"), ["cola", "colavg", "vadc"])
-    high = measure.read_table(os.path.join(folder, "swing_1.txt"), ["cola", "colavg", "vadc"])
-    (_, _, v0), = column_reads(low, tx0, tread, tslot, 1)
-    (x, x0, v1), = column_reads(high, tx0, tread, tslot, 1)
+    """The first judged read at Y = 0, the second near Y = 1."""
+    starts, tadc = slots(folder)
+    table = measure.read_table(os.path.join(folder, "swing.txt"), ["cola", "colavg", "vadc"])
+    if len(starts) != 2:
+        raise measure.MeasureError(f"{folder}: swing needs two reads, the deck gave {len(starts)}")
+    (_, _, v0), (x, x0, v1) = column_reads(table, starts, tadc)
     y = float(measure.law(x, x0))
-    print(f"high end: Y {y:.4f} from X {x:.4f} V and X0 {x0:.4f} V")
+    print(f"low end: Vout {v0:.4f} V; high end: Vout {v1:.4f} V at Y {y:.4f} from X {x:.4f} V and X0 {x0:.4f} V")
     return {"swing_v": (v1 - v0) / y}
 
 
 def settle(folder):
-    """Even slots step up from the crowbar edge, odd slots fall back to Y = 0 from the clamp edge."""
-    tx0, tread, tslot, count = timing(folder, "timing", 4)
+    """Each judged read from its crowbar edge, against OUT at the end of its hold (tadc, with the ADC closed)."""
+    starts, hold = slots(folder)
+    table = measure.read_table(os.path.join(folder, "settle.txt"), ["out"])
     worst = 0.0
-    for run in range(2):
-        table = measure.read_table(os.path.join(folder, f"settle_{run}.txt"), ["out"])
-        for slot in range(int(count)):
-            start = tread + slot * tslot
-            edge = start + (470e-9 if slot % 2 == 0 else 200e-9)
-            spent = measure.settle_time(table["x"], table["out"], edge, start + 1.47e-6, BAND, hold=0.05)
-            worst = max(worst, spent)
+    for start in starts:
+        edge = start + CROWBAR
+        spent = measure.settle_time(table["x"], table["out"], edge, edge + hold, BAND)
+        print(f"read at {start * 1e6:.2f} us: settled in {spent * 1e9:.0f} ns")
+        worst = max(worst, spent)
     return {"t_settle_us": worst * 1e6}
 
 
 def wake(folder):
-    ten, tend = timing(folder, "timing", 2)
+    """Each slot's EN edge at its start plus the wake offset, against OUT at the end of the window."""
+    starts, _ = slots(folder)
+    offset, span = timing(folder, "wake", 2)
+    table = measure.read_table(os.path.join(folder, "wake.txt"), ["out"])
     worst = 0.0
-    for run in range(2):
-        table = measure.read_table(os.path.join(folder, f"wake_{run}.txt"), ["out"])
-        worst = max(worst, measure.settle_time(table["x"], table["out"], ten, tend, BAND))
+    for start in starts:
+        spent = measure.settle_time(table["x"], table["out"], start + offset, start + offset + span, BAND)
+        print(f"wake at {(start + offset) * 1e6:.2f} us: {spent * 1e6:.3f} us")
+        worst = max(worst, spent)
     return {"t_wake_us": worst * 1e6}
 
 

@@ -18,30 +18,37 @@ def log(folder, *lines):
         handle.write("Circuit: synthetic\n" + "\n".join(lines) + "\n")
 
 
-def column_run(folder, name, x0, xs, vouts, tx0=3e-6, tread=4.2e-6, tslot=1.8e-6):
-    """Column levels and ADC samples that a column-driven deck would write."""
-    t = np.linspace(0, tread + len(xs) * tslot, 20001)
-    colavg = np.where(t < tx0 + 300e-9, 2.0 - x0, 2.0)
+def column_run(folder, name, reads, tread=3e-6, tslot=2.1e-6, tadc=1e-6, inputs=False):
+    """Column levels and ADC samples that a column-driven deck would write, one (X, X0, Vout) a slot."""
+    t = np.linspace(0, tread + len(reads) * tslot, 40001)
     cola = np.full(t.size, 2.1)
+    colavg = np.full(t.size, 2.0)
     vadc = np.full(t.size, 1.2)
-    for slot, (x, vout) in enumerate(zip(xs, vouts)):
+    for slot, (x, x0, vout) in enumerate(reads):
         start = tread + slot * tslot
-        cola[(t >= start - 50e-9) & (t < start + 200e-9)] = 2.1 - x
-        vadc[(t >= start + 470e-9)] = vout
-    write(folder, name, [t, cola, colavg, vadc])
+        cola[(t >= start + 180e-9) & (t < start + 420e-9)] = 2.1 - x
+        colavg[(t >= start - 40e-9) & (t < start + 420e-9)] = 2.0 - x0
+        vadc[t >= start + 820e-9 + tadc] = vout
+    columns = [t, cola, colavg, vadc]
+    if inputs:
+        columns += [np.full(t.size, 0.1), np.full(t.size, 0.2)]
+    write(folder, name, columns)
 
 
 def law_out(x, x0):
     return 1.2 + 1.2 * x / (x + x0)
 
 
-def test_transfer_reads_the_worst_of_three_runs(tmp_path):
-    log(tmp_path, "timing 3e-6 4.2e-6 1.8e-6 2")
-    column_run(tmp_path, "transfer_0.txt", 0.24, [0.016, 0.8], [law_out(0.016, 0.24), law_out(0.8, 0.24)])
-    column_run(tmp_path, "transfer_1.txt", 0.48, [0.016, 0.8], [law_out(0.016, 0.48) + 0.024, law_out(0.8, 0.48)])
-    column_run(tmp_path, "transfer_2.txt", 0.08, [0.016, 0.32], [law_out(0.016, 0.08), law_out(0.32, 0.08) - 0.012])
+def test_transfer_reads_the_worst_slot_and_skips_the_first(tmp_path):
+    log(tmp_path, "timing 3e-6 2.1e-6 1e-6 2 4")
+    reads = [(0.24, 0.24, 3.0),
+             (0.016, 0.24, law_out(0.016, 0.24)), (0.8, 0.48, law_out(0.8, 0.48) - 0.012),
+             (0.016, 0.48, law_out(0.016, 0.48) + 0.024), (0.32, 0.08, law_out(0.32, 0.08))]
+    column_run(tmp_path, "transfer.txt", reads, inputs=True)
     figures = post.transfer(str(tmp_path))
     assert figures["error_pct_fs"] == pytest.approx(2.0, abs=0.01)
+    with open(os.path.join(tmp_path, "transfer.csv")) as handle:
+        assert len(handle.readlines()) == 5
 
 
 def test_transfer_fails_without_its_timing_line(tmp_path):
@@ -50,24 +57,32 @@ def test_transfer_fails_without_its_timing_line(tmp_path):
         post.transfer(str(tmp_path))
 
 
-def test_transfer_fails_on_a_missing_run(tmp_path):
-    log(tmp_path, "timing 3e-6 4.2e-6 1.8e-6 2")
-    column_run(tmp_path, "transfer_0.txt", 0.24, [0.016, 0.8], [1.3, 2.0])
+def test_transfer_fails_when_the_run_stopped_early(tmp_path):
+    log(tmp_path, "timing 3e-6 2.1e-6 1e-6 2 4")
+    column_run(tmp_path, "transfer.txt", [(0.24, 0.24, 1.8), (0.016, 0.24, 1.28)], inputs=True)
     with pytest.raises(measure.MeasureError):
         post.transfer(str(tmp_path))
 
 
 def test_swing_divides_by_the_high_end_y(tmp_path):
-    log(tmp_path, "timing 3e-6 4.2e-6 1.8e-6")
-    column_run(tmp_path, "swing_0.txt", 0.24, [0.0], [1.21])
-    column_run(tmp_path, "swing_1.txt", 0.8 / 49, [0.8], [1.21 + 0.98 * 1.1])
+    log(tmp_path, "timing 3e-6 2.1e-6 1e-6 2 2")
+    column_run(tmp_path, "swing.txt", [(0.24, 0.24, 1.8), (0.0, 0.24, 1.21), (0.8, 0.8 / 49, 1.21 + 0.98 * 1.1)])
     assert post.swing(str(tmp_path))["swing_v"] == pytest.approx(1.1, rel=1e-3)
 
 
+def test_swing_needs_both_reads(tmp_path):
+    log(tmp_path, "timing 3e-6 2.1e-6 1e-6 2 1")
+    column_run(tmp_path, "swing.txt", [(0.24, 0.24, 1.8), (0.0, 0.24, 1.21)])
+    with pytest.raises(measure.MeasureError):
+        post.swing(str(tmp_path))
+
+
 def test_mismatch_reports_the_output_in_percent(tmp_path):
-    log(tmp_path, "timing 3e-6 4.2e-6 1.8e-6")
-    column_run(tmp_path, "mismatch.txt", 0.24, [0.24], [1.2 + 0.6 * 1.01])
-    assert post.mismatch(str(tmp_path))["out_pct_fs"] == pytest.approx(50.5, abs=1e-6)
+    log(tmp_path, "timing 3e-6 2.1e-6 1e-6 2 1")
+    column_run(tmp_path, "mismatch.txt", [(0.24, 0.24, 2.4), (0.24, 0.24, 1.2 + 0.6 * 1.01)])
+    figures = post.mismatch(str(tmp_path))
+    assert figures["out_pct_fs"] == pytest.approx(50.5, abs=1e-6)
+    assert figures["ideal_pct_fs"] == pytest.approx(50.0, abs=1e-6)
 
 
 def test_chain_uses_the_photodiode_drops(tmp_path):
@@ -85,18 +100,30 @@ def test_chain_uses_the_photodiode_drops(tmp_path):
 
 
 def test_settle_takes_the_slowest_read(tmp_path):
-    tx0, tread, tslot = 3e-6, 4.2e-6, 2e-6
-    log(tmp_path, f"timing {tx0} {tread} {tslot} 2")
+    tread, tslot, hold = 3e-6, 4.2e-6, 3.2e-6
+    log(tmp_path, f"timing {tread} {tslot} {hold} 1 2")
     t = np.linspace(0, tread + 2 * tslot, 80001)
-    for run, tau in ((0, 50e-9), (1, 100e-9)):
-        out = np.full(t.size, 1.2)
-        rise = tread + 470e-9
-        out = np.where(t >= rise, 2.16 - 0.96 * np.exp(-(t - rise) / tau), out)
-        fall = tread + tslot + 200e-9
-        out = np.where(t >= fall, 1.2 + (out[np.searchsorted(t, fall)] - 1.2) * np.exp(-(t - fall) / tau), out)
-        write(tmp_path, f"settle_{run}.txt", [t, out])
+    out = np.full(t.size, 1.2)
+    for slot, (tau, level) in enumerate(((50e-9, 2.16), (100e-9, 1.2))):
+        edge = tread + slot * tslot + 820e-9
+        start = out[np.searchsorted(t, edge)]
+        out = np.where(t >= edge, level + (start - level) * np.exp(-(t - edge) / tau), out)
+    write(tmp_path, "settle.txt", [t, out])
     expected = 100e-9 * math.log(0.96 / 0.006)
     assert post.settle(str(tmp_path))["t_settle_us"] == pytest.approx(expected * 1e6, rel=0.02)
+
+
+def test_wake_takes_the_slower_slot(tmp_path):
+    tread, tslot, offset = 3e-6, 15.4e-6, 7.32e-6
+    log(tmp_path, f"timing {tread} {tslot} 14.5e-6 1 2", f"wake {offset} 8e-6")
+    t = np.linspace(0, tread + 2 * tslot, 60001)
+    out = np.full(t.size, 1.2)
+    for slot, (tau, level) in enumerate(((0.4e-6, 1.44), (0.2e-6, 2.16))):
+        edge = tread + slot * tslot + offset
+        out = np.where(t >= edge, level - (level - 1.2) * np.exp(-(t - edge) / tau), out)
+    write(tmp_path, "wake.txt", [t, out])
+    expected = 0.4e-6 * math.log(0.24 / 0.006)
+    assert post.wake(str(tmp_path))["t_wake_us"] == pytest.approx(expected * 1e6, rel=0.02)
 
 
 def test_vce_takes_collector_minus_emitter_not_the_reverse(tmp_path):
