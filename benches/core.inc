@@ -56,7 +56,10 @@ Xbuf sum voref outb vbn vbp en_h en_l vdd vss ferla_buffer
 Vbo out outb dc 0 ac 0
 Ibo 0 outb dc 0 ac 0
 
-* ADC sampling switch, closed, and its 2 pF
-Xadcn out vdd vadc 0 sg13_hv_nmos w=4u l=0.45u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
-Xadcp out 0 vadc vdd sg13_hv_pmos w=8u l=0.45u ng=1 as=3.04p ad=3.04p ps=16.76u pd=16.76u
+* ADC sampling switch and its 2 pF, closed unless adc_closed=0
+.param adc_closed=1
+Vadc adc 0 {adc_closed*vdd}
+Vadcb adcb 0 {(1-adc_closed)*vdd}
+Xadcn out adc vadc 0 sg13_hv_nmos w=4u l=0.45u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+Xadcp out adcb vadc vdd sg13_hv_pmos w=8u l=0.45u ng=1 as=3.04p ad=3.04p ps=16.76u pd=16.76u
 Xadcc vadc 0 cap_cmim w=36.5u l=36.5u

@@ -9,6 +9,13 @@ class MeasureError(Exception):
     """A figure that cannot be computed from the data given."""
 
 
+# least time from an edge to the value taken as final
+FINAL_AFTER = 3e-6
+
+# farthest a loop's phase may start from 0 deg
+DC_PHASE_LIMIT = 45.0
+
+
 def read_table(path, columns):
     """Read an ngspice wrdata file written with wr_singlescale.
 
@@ -85,13 +92,16 @@ def value_at(t, v, when):
 def settle_time(t, v, edge, end, band, hold=0.1):
     """Time from edge until v stays within band of its value at end.
 
-    The signal must have stayed inside the band for at least the share hold
-    of the window before end, or it is taken as still moving.
+    The value at end is taken as final, so end must lie at least FINAL_AFTER
+    after the edge. The signal must also have stayed inside the band for the
+    share hold of the window before end, or it is taken as still moving.
     """
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if not t[0] <= edge < end <= t[-1]:
         raise MeasureError(f"window {edge:g} to {end:g} outside the record")
+    if end - edge < FINAL_AFTER * (1 - 1e-9):
+        raise MeasureError(f"final value taken {end - edge:g} s after the edge, under {FINAL_AFTER:g} s")
     if band <= 0:
         raise MeasureError("band must be positive")
     final = value_at(t, v, end)
@@ -103,6 +113,7 @@ def settle_time(t, v, edge, end, band, hold=0.1):
     last = int(np.nonzero(outside)[0][-1])
     if last + 1 >= len(times) or times[last + 1] > end - hold * (end - edge):
         raise MeasureError("not settled within the window")
+
     # interpolate the crossing back into the band
     t1, t2 = times[last], times[last + 1]
     d1 = abs(v[inside][last] - final) - band
@@ -125,21 +136,26 @@ def phase_margin(freq, loop):
     magnitude = np.abs(loop)
     if magnitude[0] <= 1:
         raise MeasureError("loop gain is below unity at the lowest frequency")
+
+    # Refuse a loop that does not start as negative feedback. Within 45 deg of
+    # zero also means that the sweep starts below the dominant pole.
+    phase = np.unwrap(np.angle(loop))
+    start = math.degrees(phase[0])
+    if abs(start) > DC_PHASE_LIMIT:
+        raise MeasureError(f"loop phase {start:.1f} deg at {freq[0]:g} Hz, not negative feedback"
+                           f" (T = -returned/injected must start within {DC_PHASE_LIMIT:g} deg of 0)")
+
+    # find the first unity-gain crossing
     below = np.nonzero(magnitude <= 1)[0]
     if below.size == 0:
         raise MeasureError("loop gain never falls to unity")
     k = int(below[0])
-    phase = np.unwrap(np.angle(loop))
+
     # interpolate on log scales between k-1 and k
     m1, m2 = math.log(magnitude[k - 1]), math.log(magnitude[k])
     share = m1 / (m1 - m2) if m1 != m2 else 1.0
     crossing_phase = phase[k - 1] + share * (phase[k] - phase[k - 1])
-    # Take the loop's DC phase as the multiple of 180 deg nearest the lowest
-    # frequency's, so that a loop written either sign reads alike; the sweep
-    # must start well below the dominant pole.
-    reference = math.pi * round(phase[0] / math.pi)
-    lag = math.degrees(reference - crossing_phase)
-    return float(180.0 - lag)
+    return float(180.0 + math.degrees(crossing_phase))
 
 
 def window(t, v, start, stop):

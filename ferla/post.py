@@ -160,15 +160,55 @@ def loop_margin(folder, name):
     return measure.phase_margin(table["x"], table["re"] + 1j * table["im"])
 
 
+def case_names(folder):
+    """(name, transconductor loops) of each 'case' line that the deck echoed, as many as its 'cases' line says."""
+    (count,) = timing(folder, "cases", 1)
+    cases = []
+    with open(os.path.join(folder, "run.log")) as handle:
+        for line in handle:
+            words = line.split()
+            if words and words[0] == "case":
+                if len(words) != 3 or not words[2].isdigit():
+                    raise measure.MeasureError(f"{folder}: unparsed line {line.strip()!r}")
+                cases.append((words[1], int(words[2])))
+    names = [name for name, _ in cases]
+    if count < 1 or len(names) != int(count) or len(set(names)) != len(names):
+        raise measure.MeasureError(f"{folder}: cases {' '.join(names)} run, expected {int(count)} distinct")
+    return cases
+
+
 def stability(folder):
-    (count,) = timing(folder, "gmloops", 1)
-    names = sorted(name[:-4] for name in os.listdir(folder) if name.startswith("gm_") and name.endswith(".txt"))
-    if len(names) != int(count):
-        raise measure.MeasureError(f"{folder}: {len(names)} transconductor loops written, expected {int(count)}")
-    margins = {name: loop_margin(folder, name) for name in names}
-    for name, margin in margins.items():
-        print(f"loop {name}: {margin:.1f} deg")
-    return {"pm_buffer_deg": loop_margin(folder, "buffer"), "pm_gm_deg": min(margins.values())}
+    """Worst buffer and transconductor loop margins over every case that the deck ran."""
+    buffer, transconductor, failed = [], [], []
+    for case, count in case_names(folder):
+        tag = f"_{case}"
+        names = sorted(name[:-len(".txt")] for name in os.listdir(folder)
+                       if name.startswith("gm_") and name.endswith(tag + ".txt"))
+
+        # report each case as it is read, and go on past a bad one
+        try:
+            if len(names) != count:
+                raise measure.MeasureError(f"{len(names)} transconductor loops written, expected {count}")
+            margin = loop_margin(folder, f"buffer_{case}")
+            loops = {name[:-len(tag)]: loop_margin(folder, name) for name in names}
+        except measure.MeasureError as error:
+            print(f"case {case}: {error}")
+            failed.append(case)
+            continue
+        buffer.append(margin)
+        if not loops:
+            print(f"case {case}: buffer {margin:.1f} deg")
+            continue
+        weakest = min(loops, key=loops.get)
+        print(f"case {case}: buffer {margin:.1f} deg, transconductor {loops[weakest]:.1f} deg ({weakest}); "
+              + ", ".join(f"{name} {value:.1f}" for name, value in loops.items()))
+        transconductor.append(loops[weakest])
+
+    if failed:
+        raise measure.MeasureError(f"{folder}: no margin for case {', '.join(failed)}")
+    if not transconductor:
+        raise measure.MeasureError(f"{folder}: no case measured a transconductor loop")
+    return {"pm_buffer_deg": min(buffer), "pm_gm_deg": min(transconductor)}
 
 
 def noise(folder):

@@ -61,11 +61,32 @@ def test_settle_time_of_a_falling_step_with_overshoot():
 
 
 def test_settle_time_fails_when_still_moving():
-    t = np.linspace(0, 1e-6, 101)
+    t = np.linspace(0, 4e-6, 401)
     with pytest.raises(measure.MeasureError):
-        measure.settle_time(t, t * 1e6, 0.0, 1e-6, 1e-3)
+        measure.settle_time(t, t * 1e6, 0.0, 4e-6, 1e-3)
     with pytest.raises(measure.MeasureError):
-        measure.settle_time(t, t, 0.5e-6, 2e-6, 1e-3)
+        measure.settle_time(t, t, 2e-6, 5e-6, 1e-3)
+
+
+def test_settle_time_waits_for_a_slow_tail():
+    # fast part to within 1%, then a 1% tail of 1 us that leaves the 0.5% band late
+    t = np.linspace(0, 5e-6, 50001)
+    after = np.clip(t - 1e-6, 0, None)
+    v = np.where(t < 1e-6, 0.0, 1.0 - 0.99 * np.exp(-after / 30e-9) - 0.01 * np.exp(-after / 1e-6))
+    settled = measure.settle_time(t, v, 1e-6, 4.5e-6, 0.005)
+
+    # the fast part adds under 1 ps at the late crossing
+    expected = 1e-6 * math.log(0.01 / (0.005 + 0.01 * math.exp(-3.5)))
+    assert settled == pytest.approx(expected, rel=1e-3)
+    assert settled > 0.6e-6
+
+
+def test_settle_time_needs_3_us_after_the_edge():
+    t = np.linspace(0, 5e-6, 5001)
+    v = np.where(t < 1e-6, 0.0, 1.0)
+    assert measure.settle_time(t, v, 1e-6, 4e-6, 0.005) == pytest.approx(0.0, abs=1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(t, v, 1e-6, 3.9e-6, 0.005)
 
 
 def two_pole_loop(gain, p1, p2, freq):
@@ -80,8 +101,19 @@ def test_phase_margin_of_a_two_pole_loop():
     crossing = freq[np.argmin(np.abs(np.abs(loop) - 1))]
     expected = 180 - math.degrees(math.atan(crossing / 1e3) + math.atan(crossing / 1e6))
     assert measure.phase_margin(freq, loop) == pytest.approx(expected, abs=0.5)
-    # written as the returned signal, with its sign, it reads the same
-    assert measure.phase_margin(freq, -loop) == pytest.approx(expected, abs=0.5)
+
+
+def test_phase_margin_refuses_positive_feedback():
+    freq = np.logspace(0, 9, 2001)
+    loop = two_pole_loop(1000.0, 1e3, 1e6, freq)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(freq, -loop)
+
+
+def test_phase_margin_refuses_a_sweep_that_starts_past_the_dominant_pole():
+    freq = np.logspace(3, 9, 1201)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(freq, two_pole_loop(1e5, 100.0, 10e6, freq))
 
 
 def test_phase_margin_falls_as_the_second_pole_comes_in():

@@ -137,18 +137,65 @@ def test_vce_takes_collector_minus_emitter_not_the_reverse(tmp_path):
     assert figures["vce_max_v"] == pytest.approx(1.5)
 
 
-def test_stability_reports_the_worst_transconductor_loop(tmp_path):
-    log(tmp_path, "gmloops 2")
+def two_pole(freq, second):
+    return 1e3 / ((1 + 1j * freq / 1e3) * (1 + 1j * freq / second))
+
+
+def loop_case(folder, case, seconds, sign=1.0):
+    """Loop files of one stability case; seconds gives each loop's second pole."""
     freq = np.logspace(0, 9, 901)
-    for name, second in (("buffer", 20e6), ("gm_hx", 5e6), ("gm_lx", 50e6)):
-        s = 2j * np.pi * freq
-        loop = 1e3 / ((1 + s / (2 * np.pi * 1e3)) * (1 + s / (2 * np.pi * second)))
-        write(tmp_path, f"{name}.txt", [freq, loop.real, loop.imag])
+    for name, second in seconds.items():
+        loop = sign * two_pole(freq, second)
+        write(folder, f"{name}_{case}.txt", [freq, loop.real, loop.imag])
+
+
+def stability_log(folder, cases, loops=None):
+    loops = loops or {}
+    log(folder, f"cases {len(cases)}", *(f"case {case} {loops.get(case, 2)}" for case in cases))
+
+
+@pytest.mark.parametrize("order", [("closed", "open"), ("open", "closed")])
+def test_stability_takes_the_worst_loop_of_every_case(tmp_path, order):
+    stability_log(tmp_path, order)
+    loop_case(tmp_path, "closed", {"buffer": 20e6, "gm_hx": 5e6, "gm_lx": 50e6})
+    loop_case(tmp_path, "open", {"buffer": 3e6, "gm_hx": 10e6, "gm_lx": 2e6})
+    freq = np.logspace(0, 9, 901)
     figures = post.stability(str(tmp_path))
-    assert figures["pm_gm_deg"] < figures["pm_buffer_deg"]
-    assert figures["pm_gm_deg"] == pytest.approx(
-        measure.phase_margin(freq, 1e3 / ((1 + 1j * freq / 1e3) * (1 + 1j * freq / 5e6))), abs=0.1)
-    os.remove(os.path.join(tmp_path, "gm_lx.txt"))
+    assert figures["pm_buffer_deg"] == pytest.approx(measure.phase_margin(freq, two_pole(freq, 3e6)), abs=0.1)
+    assert figures["pm_gm_deg"] == pytest.approx(measure.phase_margin(freq, two_pole(freq, 2e6)), abs=0.1)
+    assert figures["pm_gm_deg"] < figures["pm_buffer_deg"] < 75
+
+
+def test_stability_fails_on_a_missing_loop_or_case(tmp_path):
+    stability_log(tmp_path, ["closed", "open"])
+    loop_case(tmp_path, "closed", {"buffer": 20e6, "gm_hx": 5e6, "gm_lx": 50e6})
+    loop_case(tmp_path, "open", {"buffer": 3e6, "gm_hx": 10e6})
+    with pytest.raises(measure.MeasureError):
+        post.stability(str(tmp_path))
+    stability_log(tmp_path, ["closed"])
+    assert post.stability(str(tmp_path))["pm_buffer_deg"] > 60
+    log(tmp_path, "cases 2", "case closed 2")
+    with pytest.raises(measure.MeasureError):
+        post.stability(str(tmp_path))
+
+
+def test_stability_takes_the_buffer_alone_from_a_case_without_loops(tmp_path):
+    stability_log(tmp_path, ["closed", "open"], {"open": 0})
+    loop_case(tmp_path, "closed", {"buffer": 20e6, "gm_hx": 5e6, "gm_lx": 50e6})
+    loop_case(tmp_path, "open", {"buffer": 3e6})
+    figures = post.stability(str(tmp_path))
+    freq = np.logspace(0, 9, 901)
+    assert figures["pm_buffer_deg"] == pytest.approx(measure.phase_margin(freq, two_pole(freq, 3e6)), abs=0.01)
+    assert figures["pm_gm_deg"] == pytest.approx(measure.phase_margin(freq, two_pole(freq, 5e6)), abs=0.01)
+    stability_log(tmp_path, ["open"], {"open": 0})
+    with pytest.raises(measure.MeasureError):
+        post.stability(str(tmp_path))
+
+
+def test_stability_refuses_a_case_with_positive_feedback(tmp_path):
+    stability_log(tmp_path, ["closed", "open"])
+    loop_case(tmp_path, "closed", {"buffer": 20e6, "gm_hx": 5e6, "gm_lx": 50e6})
+    loop_case(tmp_path, "open", {"buffer": 20e6, "gm_hx": 5e6, "gm_lx": 50e6}, sign=-1.0)
     with pytest.raises(measure.MeasureError):
         post.stability(str(tmp_path))
 
