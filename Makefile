@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/ferla.toml
 CORNER ?= tt
 
-.PHONY: all tables controls sim main test check signoff lock clean
+.PHONY: all tables controls sim main test check signoff lock reference clean
 
 all: controls test
 
@@ -46,3 +46,7 @@ lock:
 
 clean:
 	rm -rf build
+
+# convergence of the transfer figure in the time step, outside CI: make reference CORNER=tt
+reference: controls
+	$(PYTHON) scripts/reference.py --bench transfer --corner $(CORNER)

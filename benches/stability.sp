@@ -48,24 +48,22 @@ foreach switch 1 0
 
     * Transconductor loops, broken between each string end and its amplifier input.
     * The ADC switch is outside them, so they are run with it closed only.
-    if $switch = 0
-      destroy all
-      continue
-    end
-    foreach end hx lx h0 l0 hr lr
-      alter vb$end acmag = 1
-      ac dec 40 1 1g
-      let tv = -v(r$end)/v(f$end)
-      set vplot = $curplot
-      alter vb$end acmag = 0
-      alter ib$end acmag = 1
-      ac dec 40 1 1g
-      alter ib$end acmag = 0
-      let tv = {$vplot}.tv
-      let ix = -i(vb$end)
-      let ti = (1 - ix)/ix
-      let loop = (tv*ti - 1)/(tv + ti + 2)
-      wrdata gm_{$end}_{$case}.txt real(loop) imag(loop)
+    if $switch = 1
+      foreach end hx lx h0 l0 hr lr
+        alter vb$end acmag = 1
+        ac dec 40 1 1g
+        let tv = -v(r$end)/v(f$end)
+        set vplot = $curplot
+        alter vb$end acmag = 0
+        alter ib$end acmag = 1
+        ac dec 40 1 1g
+        alter ib$end acmag = 0
+        let tv = {$vplot}.tv
+        let ix = -i(vb$end)
+        let ti = (1 - ix)/ix
+        let loop = (tv*ti - 1)/(tv + ti + 2)
+        wrdata gm_{$end}_{$case}.txt real(loop) imag(loop)
+      end
     end
 
     destroy all
