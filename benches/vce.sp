@@ -17,12 +17,14 @@ Vcol vcol vbench 0
 Ven en_src 0 PWL(0 0 {ten} 0 {ten+1n} {vddd} {toff} {vddd} {toff+1n} 0)
 Ren en_src en 1k
 
-.csparam tstopc={tstop}
+* the quad's operating window: from the first read to sleep
+.csparam tstopc={tstop} treadc={tread} toffc={toff}
 * KLU and a start from all nodes at 0 V, as at VDD = 0, help the npn13G2 converge
 .options klu
 .control
 set wr_singlescale
 echo "npn 7"
+echo "operate $&treadc $&toffc"
 save xdut.vtop xdut.ix xdut.ix0 xdut.iref xdut.sum xdut.xdiv.col3 xdut.xbias.xvt.ref xdut.xbias.xvt.mid xdut.xbias.xvt.tail xdut.xbias.nq
 tran 20n $&tstopc 0 10n uic
 let zero = 0*xdut.vtop

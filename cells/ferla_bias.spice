@@ -4,7 +4,7 @@
 * the thermal node stalls ngspice at zero current and at -40 C.
 * Multi-finger junctions are written as unshared fingers,
 * as=ad=W*0.38u and ps=pd=2*(W+ng*0.38u).
-* Operating points cited below are from /work/runs/bias/oppoint.cir at tt.
+* Operating points cited below are at tt.
 
 * VTOP supply, with the error amplifier input on its own pin for loop probing
 .subckt ferla_bias_vtop vtop fb nbias pbias en enb ready notready vdd vss
@@ -12,9 +12,18 @@
 * replica of the divider, two VBE at 2 uA over the tail level
 * 2 PMOS units, gm/ID 9.3 at 0.25 uA/um, copies of the core PMOS diode
 XMS1 ref pbias vdd vdd sg13_hv_pmos w=8u l=2u ng=2 as=3.04p ad=3.04p ps=17.52u pd=17.52u
-XQ1 ref ref mid vss npn13G2 Nx=1 selft=0
-XQ2 mid mid tail vss npn13G2 Nx=1 selft=0
-* 25 units for a tail level of 0.52 V at tt, 0.57 V at ss_cold, 0.46 V at ff_hot
+* Each replica diode is 40 emitter units (4 instances of Nx=10), so it runs
+* 50 nA a unit like the quad near X = X0 = 30 % and VTOP puts the tail at the
+* replica's own level. One Nx=1 device at 2 uA set the tail 0.2 V high.
+XQ1A ref ref mid vss npn13G2 Nx=10 selft=0
+XQ1B ref ref mid vss npn13G2 Nx=10 selft=0
+XQ1C ref ref mid vss npn13G2 Nx=10 selft=0
+XQ1D ref ref mid vss npn13G2 Nx=10 selft=0
+XQ2A mid mid tail vss npn13G2 Nx=10 selft=0
+XQ2B mid mid tail vss npn13G2 Nx=10 selft=0
+XQ2C mid mid tail vss npn13G2 Nx=10 selft=0
+XQ2D mid mid tail vss npn13G2 Nx=10 selft=0
+* 25 units for a tail level of 0.52 V
 XRT1 tail rt1 vss rppd w=1u l=40u b=0
 XRT2 rt1 rt2 vss rppd w=1u l=40u b=0
 XRT3 rt2 rt3 vss rppd w=1u l=40u b=0

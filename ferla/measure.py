@@ -181,6 +181,24 @@ def window_min(t, v, start, stop):
     return float(window(t, v, start, stop)[1].min())
 
 
+def junction_extremes(t, devices, start, stop):
+    """Lowest VCE and highest VBC over [start, stop] of bipolars given as
+    (collector, base, emitter) voltage arrays on the time scale t."""
+    t = np.asarray(t, dtype=float)
+    if not devices:
+        raise MeasureError("no devices")
+    vce_min, vbc_max = math.inf, -math.inf
+    for collector, base, emitter in devices:
+        collector, base, emitter = (np.asarray(v, dtype=float) for v in (collector, base, emitter))
+        if not collector.size == base.size == emitter.size == t.size:
+            raise MeasureError("terminal voltages and time scale differ in length")
+        if not (np.all(np.isfinite(collector)) and np.all(np.isfinite(base)) and np.all(np.isfinite(emitter))):
+            raise MeasureError("terminal voltages hold nan or inf")
+        vce_min = min(vce_min, window_min(t, collector - emitter, start, stop))
+        vbc_max = max(vbc_max, -window_min(t, collector - base, start, stop))
+    return vce_min, vbc_max
+
+
 def rms_noise(freq, density, low, high):
     """RMS of a noise density (V/sqrt(Hz)) integrated from low to high."""
     freq = np.asarray(freq, dtype=float)

@@ -141,7 +141,10 @@ def pdown(folder):
 
 
 def vce(folder):
+    """Highest VCE of every npn over the run, and the lowest VCE, highest VBC and
+    tail range of Q3 and Q4 while the macro reads. The devices are listed from Q1."""
     (count,) = timing(folder, "npn", 1)
+    start, stop = timing(folder, "operate", 2)
     names = []
     for index in range(int(count)):
         names += [f"c{index}", f"b{index}", f"e{index}"]
@@ -152,7 +155,12 @@ def vce(folder):
         worst_vce = max(worst_vce, float(np.max(collector - emitter)))
         worst_veb = max(worst_veb, float(np.max(emitter - base)))
     print(f"worst reverse VEB: {worst_veb:.3f} V")
-    return {"vce_max_v": worst_vce}
+    quad = [tuple(table[f"{node}{index}"] for node in "cbe") for index in (2, 3)]
+    vce_min, vbc_max = measure.junction_extremes(table["x"], quad, start, stop)
+    tail = table["e2"]
+    return {"vce_max_v": worst_vce, "quad_vce_min_v": vce_min, "quad_vbc_max_v": vbc_max,
+            "tail_min_v": measure.window_min(table["x"], tail, start, stop),
+            "tail_max_v": -measure.window_min(table["x"], -tail, start, stop)}
 
 
 def loop_margin(folder, name):

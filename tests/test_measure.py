@@ -183,3 +183,49 @@ def test_window_min_sees_a_dip_inside_and_ignores_one_outside():
     assert measure.window_min(t, v, 0.0, 4.0) == pytest.approx(0.2)
     with pytest.raises(measure.MeasureError):
         measure.window_min(t, v, 3.0, 5.0)
+
+
+def test_junction_extremes_known_answer():
+    t = np.linspace(0, 1e-6, 101)
+    collector = np.full(t.size, 1.2)
+    base = np.full(t.size, 1.1)
+    emitter = np.full(t.size, 0.5)
+    vce_min, vbc_max = measure.junction_extremes(t, [(collector, base, emitter)], 0.1e-6, 0.9e-6)
+    assert vce_min == pytest.approx(0.7)
+    assert vbc_max == pytest.approx(-0.1)
+
+
+def test_junction_extremes_picks_the_worst_device_in_both_orders():
+    t = np.linspace(0, 1e-6, 101)
+    flat = np.full(t.size, 1.2)
+    good = (flat, flat - 0.1, flat - 0.7)
+    bad = (flat, flat + 0.2, flat - 0.3)
+    for devices in ([good, bad], [bad, good]):
+        vce_min, vbc_max = measure.junction_extremes(t, devices, 0.1e-6, 0.9e-6)
+        assert vce_min == pytest.approx(0.3)
+        assert vbc_max == pytest.approx(0.2)
+
+
+def test_junction_extremes_ignores_samples_outside_the_window():
+    t = np.linspace(0, 1e-6, 101)
+    collector = np.full(t.size, 1.2)
+    base = np.full(t.size, 1.1)
+    emitter = np.full(t.size, 0.5)
+    emitter[:5] = 1.2
+    base[:5] = 1.6
+    vce_min, vbc_max = measure.junction_extremes(t, [(collector, base, emitter)], 0.2e-6, 1e-6)
+    assert vce_min == pytest.approx(0.7)
+    assert vbc_max == pytest.approx(-0.1)
+
+
+def test_junction_extremes_rejects_missing_or_garbled_input():
+    t = np.linspace(0, 1e-6, 11)
+    flat = np.full(t.size, 1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.junction_extremes(t, [], 0, 1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.junction_extremes(t, [(flat, flat[:5], flat)], 0, 1e-6)
+    garbled = flat.copy()
+    garbled[3] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.junction_extremes(t, [(flat, garbled, flat)], 0, 1e-6)

@@ -126,15 +126,45 @@ def test_wake_takes_the_slower_slot(tmp_path):
     assert post.wake(str(tmp_path))["t_wake_us"] == pytest.approx(expected * 1e6, rel=0.02)
 
 
-def test_vce_takes_collector_minus_emitter_not_the_reverse(tmp_path):
-    log(tmp_path, "npn 2")
+def quad_run(folder, q3, q4, extra=()):
+    """A vce run of Q1 to Q4 and any further devices, each (collector, base, emitter)."""
     t = np.linspace(0, 1e-6, 11)
-    collector = np.full(t.size, 1.2)
-    emitter = np.full(t.size, 0.5)
+    diode = (np.full(t.size, 2.5), np.full(t.size, 2.5), np.full(t.size, 1.8))
+    columns = [t]
+    for device in (diode, diode, q3, q4) + tuple(extra):
+        columns += [np.broadcast_to(np.asarray(v, dtype=float), t.shape) for v in device]
+    write(folder, "vce.txt", columns)
+    return t
+
+
+def test_vce_takes_collector_minus_emitter_not_the_reverse(tmp_path):
+    log(tmp_path, "npn 5", "operate 0 1e-6")
+    emitter = np.full(11, 0.5)
     emitter[5] = -0.3
-    write(tmp_path, "vce.txt", [t, collector, collector, emitter, collector, collector + 0.8, collector + 0.1])
+    quad_run(tmp_path, (1.2, 1.1, 0.5), (1.2, 1.1, 0.5), [(1.2, 2.0, emitter)])
     figures = post.vce(str(tmp_path))
     assert figures["vce_max_v"] == pytest.approx(1.5)
+
+
+def test_vce_reports_the_quad_and_its_tail(tmp_path):
+    log(tmp_path, "npn 4", "operate 0 1e-6")
+    quad_run(tmp_path, (1.2, 1.25, 0.55), (1.2, 1.1, 0.45))
+    figures = post.vce(str(tmp_path))
+    assert figures["quad_vce_min_v"] == pytest.approx(0.65)
+    assert figures["quad_vbc_max_v"] == pytest.approx(0.05)
+    assert figures["tail_min_v"] == pytest.approx(0.55)
+    assert figures["tail_max_v"] == pytest.approx(0.55)
+    quad_run(tmp_path, (1.2, 1.1, 0.45), (1.2, 1.25, 0.55))
+    figures = post.vce(str(tmp_path))
+    assert figures["quad_vce_min_v"] == pytest.approx(0.65)
+    assert figures["quad_vbc_max_v"] == pytest.approx(0.05)
+
+
+def test_vce_fails_without_its_operating_window(tmp_path):
+    log(tmp_path, "npn 4")
+    quad_run(tmp_path, (1.2, 1.1, 0.5), (1.2, 1.1, 0.5))
+    with pytest.raises(measure.MeasureError):
+        post.vce(str(tmp_path))
 
 
 def two_pole(freq, second):
