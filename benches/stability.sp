@@ -33,12 +33,12 @@ foreach switch 1 0
 
     * output amplifier, broken between its output and OUT
     alter vbo acmag = 1
-    ac dec 40 1 1g
+    ac dec 20 1 1g
     let tv = -v(outb)/v(out)
     set vplot = $curplot
     alter vbo acmag = 0
     alter ibo acmag = 1
-    ac dec 40 1 1g
+    ac dec 20 1 1g
     alter ibo acmag = 0
     let tv = {$vplot}.tv
     let ix = -i(vbo)
@@ -51,12 +51,12 @@ foreach switch 1 0
     if $switch = 1
       foreach end hx lx h0 l0 hr lr
         alter vb$end acmag = 1
-        ac dec 40 1 1g
+        ac dec 20 1 1g
         let tv = -v(r$end)/v(f$end)
         set vplot = $curplot
         alter vb$end acmag = 0
         alter ib$end acmag = 1
-        ac dec 40 1 1g
+        ac dec 20 1 1g
         alter ib$end acmag = 0
         let tv = {$vplot}.tv
         let ix = -i(vb$end)
