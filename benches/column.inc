@@ -9,6 +9,10 @@ Vdd vdd 0 PWL(0 0 {tvdd} {vdd})
 Vss vss 0 0
 Vbench vbench 0 PWL(0 0 {tvdd} {vdd})
 
+* logic supply, ramping with VDD from tlogic; a bench that starts with VDDD absent sets tlogic
+.param tlogic=0
+Vddd vddd 0 PWL(0 0 {tvdd} {vddd}) td={tlogic}
+
 * references through 1 kOhm and 10 pF
 Vcm vcm_src 0 PWL(0 0 {tvdd} 1.4)
 Rcm vcm_src vcm 1k
@@ -32,7 +36,7 @@ Cpd11 pd11 0 100f
 * macro
 Xdut pd00 pd01 pd10 pd11 cola colb colavg vcm vrefp vrefn voref out
 + en frz shr rst0 rst1 rstb sel0 sel1 selb s0 s1 zs0 zs1 r zr
-+ c00 c01 c10 c11 o00 o01 o10 o11 zo sa zsa ra zra vdd vss ferla_column
++ c00 c01 c10 c11 o00 o01 o10 o11 zo sa zsa ra zra vddd vdd vss ferla_column
 
 * ADC sampling switch and its 2 pF
 Xadcn out adc vadc 0 sg13_hv_nmos w=4u l=0.45u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u

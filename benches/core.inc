@@ -20,6 +20,7 @@ Crefn vrefn 0 10p
 Voref voref_src 0 1.2
 Roref voref_src voref 1k
 Coref voref 0 10p
+Vddd vddd 0 {vddd}
 Ven en_src 0 {vddd}
 Ren en_src en 1k
 
@@ -30,7 +31,7 @@ Vx0p x0p 0 {1.4+x0h*fs/2}
 Vx0n x0n 0 {1.4-x0h*fs/2}
 
 * power-up and bias
-Xls en en_h en_l vdd vss ferla_ls
+Xls en en_h en_l vddd vdd vss ferla_ls
 Xbias vbn vbp vtop en_h en_l vdd vss ferla_bias
 
 * transconductors with their loop breaks

@@ -21,8 +21,8 @@ Xpprobe pprobe vbp vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.52p ad=1.52p ps=8.76
 .ends startup_load
 
 * one start: supply, level-shifted EN, bias block, loads and probes
-.subckt startup_case vdd en nprobe pprobe
-Xls en en_h en_l vdd 0 ferla_ls
+.subckt startup_case vddd vdd en nprobe pprobe
+Xls en en_h en_l vddd vdd 0 ferla_ls
 Xbias vbn vbp vtop en_h en_l vdd 0 ferla_bias
 Xload vbn vbp vtop vdd nprobe pprobe startup_load
 .ends startup_case
@@ -34,30 +34,33 @@ Ep pref 0 vdd 0 1
 Vp pprobe pref -1
 .ends probes
 
+* logic supply, up from the start
+Vddd vddd 0 {vddd}
+
 * fast ramp, EN tied high
 Vfast vfast 0 PWL(0 0 1u {vdd})
 Venf enf 0 {vddd}
-Xfast vfast enf nfast pfast startup_case
+Xfast vddd vfast enf nfast pfast startup_case
 Xpfast vfast nfast pfast probes
 
 * slow ramp, EN tied high
 Vslow vslow 0 PWL(0 0 1m {vdd})
 Vens ens 0 {vddd}
-Xslow vslow ens nslow pslow startup_case
+Xslow vddd vslow ens nslow pslow startup_case
 Xpslow vslow nslow pslow probes
 
 * EN rising at 2 us with the supply up
 Ven ven 0 PWL(0 0 10n {vdd})
 Vene ene_src 0 PWL(0 0 2u 0 2.001u {vddd})
 Rene ene_src ene 1k
-Xen ven ene nen pen startup_case
+Xen vddd ven ene nen pen startup_case
 Xpen ven nen pen probes
 
 * Zero-current state: every node starts at 0 V through uic. The supply takes
 * 10 ns to rise because a step at t = 0 stalls the npn model.
 Vzero vzero 0 PWL(0 0 10n {vdd})
 Venz enz 0 {vddd}
-Xzero vzero enz nzero pzero startup_case
+Xzero vddd vzero enz nzero pzero startup_case
 Xpzero vzero nzero pzero probes
 
 .control

@@ -7,7 +7,7 @@ FERLA npn collector-emitter voltage through power-up, sleep, wake and both ends 
 * then sleeps, wakes at ten, and reads Y near 0, Y near 1 and X = -5 mV before
 * it sleeps again at toff.
 .param tvdd=5u ten=15u tread={ten+3u} tslot=2.1u thold=1.1u tadc=1u
-.param toff={tread+3*tslot} tstop={toff+5u}
+.param toff={tread+3*tslot} tstop={toff+5u} tlogic=10u
 .param x1=0 a1=0.0204 x2=1.0 a2=0.0204 x3=-0.00625 a3=0.0204
 
 * column followers on the bench supply

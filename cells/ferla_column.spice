@@ -9,14 +9,14 @@
 
 .subckt ferla_column pd00 pd01 pd10 pd11 cola colb colavg vcm vrefp vrefn voref out
 + en frz shr rst0 rst1 rstb sel0 sel1 selb s0 s1 zs0 zs1 r zr
-+ c00 c01 c10 c11 o00 o01 o10 o11 zo sa zsa ra zra vdd vss
++ c00 c01 c10 c11 o00 o01 o10 o11 zo sa zsa ra zra vddd vdd vss
 * level shifters
 Xctrl en frz shr rst0 rst1 rstb sel0 sel1 selb s0 s1 zs0 zs1 r zr
 + c00 c01 c10 c11 o00 o01 o10 o11 zo sa zsa ra zra
 + en_h en_l frz_h frz_l shr_h shr_l rst0_h rst0_l rst1_h rst1_l rstb_h rstb_l
 + sel0_h sel0_l sel1_h sel1_l selb_h selb_l s0_h s0_l s1_h s1_l zs0_h zs0_l zs1_h zs1_l r_h r_l zr_h zr_l
 + c00_h c00_l c01_h c01_l c10_h c10_l c11_h c11_l o00_h o00_l o01_h o01_l o10_h o10_l o11_h o11_l
-+ zo_h zo_l sa_h sa_l zsa_h zsa_l ra_h ra_l zra_h zra_l vdd vss ferla_ctrl
++ zo_h zo_l sa_h sa_l zsa_h zsa_l ra_h ra_l zra_h zra_l vddd vdd vss ferla_ctrl
 
 * bias and divider supply
 Xbias vbn vbp vtop en_h en_l vdd vss ferla_bias

@@ -1,19 +1,33 @@
 * FERLA control level shifters
 
-* Ratioed level shifter: a low or absent logic input leaves y low and yb high,
-* so power-down and a missing logic supply both land in the safe state.
-.subckt ferla_ls a y yb vdd vss
-* pull-down, wins against the load at 1.08 V, ss, -40 C
-Xin n a vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
-* always-on load, about 1.5 uA while a is high
-Xload n vss vdd vdd sg13_hv_pmos w=0.5u l=40u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
-* half latch to finish the rising edge of n
-Xkeep n y vdd vdd sg13_hv_pmos w=0.5u l=2u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
-* output inverters
-Xn1 y n vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
-Xp1 y n vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
-Xn2 yb y vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
-Xp2 yb y vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+* Differential (DCVS) level shifter. Each side of a cross-coupled PMOS pair has
+* its own pull-down, so both edges are driven and the flip follows the input
+* edge. The input drives the gate of one pull-down and the source of the other,
+* whose gate sits on VDDD, so the input pin sees no PMOS gate and the cell needs
+* no inverter. Nothing but the weak pull-up on n draws current while a is high.
+* With VDDD absent both pull-downs are off, and the pull-up takes n to VDD,
+* so y goes low and yb high: power-down with every switch open.
+.subckt ferla_ls a y yb vddd vdd vss wm=1u wdrv=1u
+* Pull-downs, each at least twice its PMOS load at ss_cold and VDDD = 1.08 V. Xpdn
+* is off in power-down with VDD across it, and L = 0.6 um cuts its leak fivefold at ff_hot.
+Xpdn n a vss vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+Xpdnb nb vddd a vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+
+* cross-coupled loads
+Xlatn n nb vdd vdd sg13_hv_pmos w=0.5u l=1u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
+Xlatnb nb n vdd vdd sg13_hv_pmos w=0.5u l=1.5u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
+
+* Gate the pull-up from VDDD: about 0.25 uA while a is high, three times that
+* with VDDD absent, when it alone sets the state.
+Xpull n vddd vdd vdd sg13_hv_pmos w=0.3u l=40u ng=1 as=0.11p ad=0.11p ps=1.36u pd=1.36u
+
+* output stages, tapered for the EN load
+Xmn m n vss vss sg13_hv_nmos w={wm/2} l=0.6u ng=1 as={0.19u*wm} ad={0.19u*wm} ps={wm+0.76u} pd={wm+0.76u}
+Xmp m n vdd vdd sg13_hv_pmos w={wm} l=0.6u ng=1 as={0.38u*wm} ad={0.38u*wm} ps={2*wm+0.76u} pd={2*wm+0.76u}
+Xybn yb m vss vss sg13_hv_nmos w={wdrv} l=0.6u ng=1 as={0.38u*wdrv} ad={0.38u*wdrv} ps={2*wdrv+0.76u} pd={2*wdrv+0.76u}
+Xybp yb m vdd vdd sg13_hv_pmos w={2*wdrv} l=0.6u ng=1 as={0.76u*wdrv} ad={0.76u*wdrv} ps={4*wdrv+0.76u} pd={4*wdrv+0.76u}
+Xyn y yb vss vss sg13_hv_nmos w={wdrv} l=0.6u ng=1 as={0.38u*wdrv} ad={0.38u*wdrv} ps={2*wdrv+0.76u} pd={2*wdrv+0.76u}
+Xyp y yb vdd vdd sg13_hv_pmos w={1.5*wdrv} l=0.6u ng=1 as={0.57u*wdrv} ad={0.57u*wdrv} ps={3*wdrv+0.76u} pd={3*wdrv+0.76u}
 .ends ferla_ls
 
 .subckt ferla_ctrl en frz shr rst0 rst1 rstb sel0 sel1 selb s0 s1 zs0 zs1 r zr
@@ -21,40 +35,41 @@ Xp2 yb y vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.
 + en_h en_l frz_h frz_l shr_h shr_l rst0_h rst0_l rst1_h rst1_l rstb_h rstb_l
 + sel0_h sel0_l sel1_h sel1_l selb_h selb_l s0_h s0_l s1_h s1_l zs0_h zs0_l zs1_h zs1_l r_h r_l zr_h zr_l
 + c00_h c00_l c01_h c01_l c10_h c10_l c11_h c11_l o00_h o00_l o01_h o01_l o10_h o10_l o11_h o11_l
-+ zo_h zo_l sa_h sa_l zsa_h zsa_l ra_h ra_l zra_h zra_l vdd vss
++ zo_h zo_l sa_h sa_l zsa_h zsa_l ra_h ra_l zra_h zra_l vddd vdd vss
 * power-down
-Xen en en_h en_l vdd vss ferla_ls
+* EN drives about 0.2 pF on en_h and 0.35 pF on en_l
+Xen en en_h en_l vddd vdd vss ferla_ls wm=2u wdrv=5u
 
 * pixel controls
-Xfrz frz frz_h frz_l vdd vss ferla_ls
-Xshr shr shr_h shr_l vdd vss ferla_ls
-Xrst0 rst0 rst0_h rst0_l vdd vss ferla_ls
-Xrst1 rst1 rst1_h rst1_l vdd vss ferla_ls
-Xrstb rstb rstb_h rstb_l vdd vss ferla_ls
-Xsel0 sel0 sel0_h sel0_l vdd vss ferla_ls
-Xsel1 sel1 sel1_h sel1_l vdd vss ferla_ls
-Xselb selb selb_h selb_l vdd vss ferla_ls
+Xfrz frz frz_h frz_l vddd vdd vss ferla_ls
+Xshr shr shr_h shr_l vddd vdd vss ferla_ls
+Xrst0 rst0 rst0_h rst0_l vddd vdd vss ferla_ls
+Xrst1 rst1 rst1_h rst1_l vddd vdd vss ferla_ls
+Xrstb rstb rstb_h rstb_l vddd vdd vss ferla_ls
+Xsel0 sel0 sel0_h sel0_l vddd vdd vss ferla_ls
+Xsel1 sel1 sel1_h sel1_l vddd vdd vss ferla_ls
+Xselb selb selb_h selb_l vddd vdd vss ferla_ls
 
 * pixel sample-and-holds
-Xs0 s0 s0_h s0_l vdd vss ferla_ls
-Xs1 s1 s1_h s1_l vdd vss ferla_ls
-Xzs0 zs0 zs0_h zs0_l vdd vss ferla_ls
-Xzs1 zs1 zs1_h zs1_l vdd vss ferla_ls
-Xr r r_h r_l vdd vss ferla_ls
-Xzr zr zr_h zr_l vdd vss ferla_ls
-Xc00 c00 c00_h c00_l vdd vss ferla_ls
-Xc01 c01 c01_h c01_l vdd vss ferla_ls
-Xc10 c10 c10_h c10_l vdd vss ferla_ls
-Xc11 c11 c11_h c11_l vdd vss ferla_ls
-Xo00 o00 o00_h o00_l vdd vss ferla_ls
-Xo01 o01 o01_h o01_l vdd vss ferla_ls
-Xo10 o10 o10_h o10_l vdd vss ferla_ls
-Xo11 o11 o11_h o11_l vdd vss ferla_ls
-Xzo zo zo_h zo_l vdd vss ferla_ls
+Xs0 s0 s0_h s0_l vddd vdd vss ferla_ls
+Xs1 s1 s1_h s1_l vddd vdd vss ferla_ls
+Xzs0 zs0 zs0_h zs0_l vddd vdd vss ferla_ls
+Xzs1 zs1 zs1_h zs1_l vddd vdd vss ferla_ls
+Xr r r_h r_l vddd vdd vss ferla_ls
+Xzr zr zr_h zr_l vddd vdd vss ferla_ls
+Xc00 c00 c00_h c00_l vddd vdd vss ferla_ls
+Xc01 c01 c01_h c01_l vddd vdd vss ferla_ls
+Xc10 c10 c10_h c10_l vddd vdd vss ferla_ls
+Xc11 c11 c11_h c11_l vddd vdd vss ferla_ls
+Xo00 o00 o00_h o00_l vddd vdd vss ferla_ls
+Xo01 o01 o01_h o01_l vddd vdd vss ferla_ls
+Xo10 o10 o10_h o10_l vddd vdd vss ferla_ls
+Xo11 o11 o11_h o11_l vddd vdd vss ferla_ls
+Xzo zo zo_h zo_l vddd vdd vss ferla_ls
 
 * mean sample-and-hold
-Xsa sa sa_h sa_l vdd vss ferla_ls
-Xzsa zsa zsa_h zsa_l vdd vss ferla_ls
-Xra ra ra_h ra_l vdd vss ferla_ls
-Xzra zra zra_h zra_l vdd vss ferla_ls
+Xsa sa sa_h sa_l vddd vdd vss ferla_ls
+Xzsa zsa zsa_h zsa_l vddd vdd vss ferla_ls
+Xra ra ra_h ra_l vddd vdd vss ferla_ls
+Xzra zra zra_h zra_l vddd vdd vss ferla_ls
 .ends ferla_ctrl

@@ -95,3 +95,78 @@ test or run that covers it. The bench names are those of ``signoff/ferla.toml``.
      - settle bench, dim read at X = 2%, X0 = 10% from the clamp (X = 0). The start from a
        -5 mV offset was run only in the transconductor's own block bench (232 to 301 ns at the
        three corners), so it is listed in ``signoff/pending``
+
+Review of the first transistor cut
+----------------------------------
+
+A third review read the cells, benches and measurement code of the first transistor cut and
+ran its own diagnostic decks. It found V1 to V7. The fix column says what the design now
+carries, and the last column names the bench or test that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The holds handed the transconductors different X and X0. A column X of 16.2 mV
+       arrived as 44.0 mV and X0 was scaled by 0.83, so the transfer bench read 18 to 27%
+       FS high, worst at X0 = 10% and small X.
+     - Misses transfer_error at every corner
+     - One hold cell for pixel and mean, 0.5 pF, top plates clamped while the bottom plates
+       sample. Read k selects pixel hold k and mean hold k on the same select and crowbar
+       lines, and one clamp line holds both transconductor inputs until 20 ns before the
+       crowbar. The mean has four holds, so none is reused after its crowbar.
+     - transfer bench, every corner, printing each read's X and X0 at the transconductor
+       inputs beside the column values
+   * - V2
+     - The column-driven benches did not run the product's sequence: a hand-written
+       include, a settling window that could print at most 0.95 us, no dim read in the
+       chain, column sinks fed from outside the supply figure.
+     - Misses settling, output_swing and active_current, or hides a miss
+     - ``scripts/controls.py`` writes every control sequence (frame and column-driven
+       reads) from one read table. Settling is judged against OUT after 3.2 us of hold. The
+       chain's first pixel is dim (2% in a block near 30%). The supply bench runs the column
+       followers from VDD.
+     - ``make check`` compares both generated includes with the script; settle_time's unit
+       test with a slow tail; chain bench; supply bench
+   * - V3
+     - Mismatch sigma at X = X0 = 30% was 1.72% FS on 30 seeds.
+     - Misses output_mismatch
+     - Not fixed yet. See the mismatch row in ``signoff/pending`` and its design-failure
+       notes.
+     - mismatch bench, 30 seeds at tt
+   * - V4
+     - The VTOP replica ran 2 uA in one Nx = 1 npn, so the divider tail sat at 0.69 to
+       0.84 V and Q3's base-collector junction was forward by up to 0.38 V at ss_cold.
+     - Degrades margin
+     - Each replica diode is four Nx = 10 instances, 50 nA an emitter unit, the quad's own
+       density near mid-scale.
+     - vce bench, printing the quad's lowest VCE, highest VBC and the tail range
+   * - V5
+     - phase_margin read a loop and its negative alike, and the stability bench measured one
+       operating point with the ADC switch closed.
+     - Hides an unstable loop
+     - phase_margin refuses a loop whose phase at the lowest frequency is not within 45 deg
+       of 0. The stability bench runs X at 0, 2% and full scale with the switch closed, and
+       the buffer loop again with it open.
+     - unit tests with the sign swapped; stability bench, every corner
+   * - V6
+     - ngspice stopped with "timestep too small" on seven rows, always 9 to 13 ns after a
+       falling control input, where the ratioed level shifter snapped late.
+     - Leaves rows unmeasured
+     - See ``doc/failures/npn-step-stall.md`` for the level shifter that follows both input
+       edges at once.
+     - every transient bench to its end at every corner and seed; ``make reference``
+       against a run at a finer step limit
+   * - V7
+     - CI took 1583 s with seven rows unfinished, and the transfer bench 11 to 18 minutes a
+       corner.
+     - CI passes its 30 minute aim
+     - The transfer bench powers up once and reads all 21 points in one run. The stability
+       bench runs the transconductor loops only where the switch state matters to them.
+     - CI wall time printed by ``.ci/run``; each bench's time in the README

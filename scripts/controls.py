@@ -77,17 +77,39 @@ def frame_windows():
     return table
 
 
+# Corners inside each 1 ns edge and over the 3 ns after it. ngspice breaks its step at every
+# corner, so no step spans a level shifter's flip, which follows its input within 2 ns.
+EDGE = [("0.25n", 0.25), ("0.5n", 0.5), ("0.75n", 0.75), ("1n", 1.0), ("1.5n", 1.0), ("2n", 1.0), ("3n", 1.0)]
+
+
+def level(low, high, share):
+    """The expression share of the way from low to high."""
+    if share == 0:
+        return low
+    if share == 1:
+        return high
+    return f"{{{low.strip('{}')}+{share}*({high.strip('{}')}-{low.strip('{}')})}}"
+
+
+def edge(time, low, high):
+    """Corners of one edge from low to high starting at time."""
+    points = [f"{{{time}}} {low}"]
+    points += [f"{{{time}+{offset}}} {level(low, high, share)}" for offset, share in EDGE]
+    return " ".join(points)
+
+
 def pwl(node, windows, high, low="0"):
+    """A source high over each window, the windows given in time order."""
     points = [f"0 {low}"]
-    for start, stop in sorted(windows, key=lambda window: window[0]):
-        points.append(f"{{{start}}} {low} {{{start}+1n}} {high} {{{stop}}} {high} {{{stop}+1n}} {low}")
+    for start, stop in windows:
+        points += [edge(start, low, high), edge(stop, high, low)]
     return [f"V{node} {node}_src 0 PWL({' '.join(points)})", f"R{node} {node}_src {node} 1k"]
 
 
-def pulse(node, start, stop, high, low="0"):
-    """A window repeated every tslot from tread."""
-    return [f"V{node} {node}_src 0 PULSE({low} {high} {{{plus('tread', start)}}} 1n 1n {{{stop}-({start})-1n}} {{tslot}})",
-            f"R{node} {node}_src {node} 1k"]
+def slotted(node, start, stop, high, low="0"):
+    """A window in every read slot from tread, one slot every tslot."""
+    windows = [(plus(f"tread+{slot}*tslot", start), plus(f"tread+{slot}*tslot", stop)) for slot in range(SLOTS)]
+    return pwl(node, windows, high, low)
 
 
 def frame_lines():
@@ -131,11 +153,11 @@ def reads_lines():
         if name == "en":
             continue
         if name in used:
-            lines += pulse(name, *used[name], "{vddd}")
+            lines += slotted(name, *used[name], "{vddd}")
         else:
             lines.append(f"V{name} {name} 0 0")
-    lines += pulse("adc", *used["adc"], "{vdd}")
-    lines += pulse("adcb", *used["adc"], "0", low="{vdd}")
+    lines += slotted("adc", *used["adc"], "{vdd}")
+    lines += slotted("adcb", *used["adc"], "0", low="{vdd}")
 
     # Pixel-like followers on the X and mean columns: a column level of vdd - x*fs/gain gives about x of
     # full scale. Their drain, vcol, is the deck's to tie to the bench supply or to VDD.
