@@ -107,7 +107,7 @@ contain. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `S
 that everything that failed is on the pending list, `signoff/pending`.
 
     make main      # the chain and the transfer sweep at tt, and the plot doc/transfer_tt.png
-    make check     # the tests that .ci/run calls: tables, frame file, unit tests
+    make check     # the tests that .ci/run calls: tables, generated control files, unit tests
     bash .ci/run   # what CI runs: installs, make check, then signoff run on each configuration
 
 

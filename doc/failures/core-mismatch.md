@@ -1,22 +1,11 @@
-# Held-core mismatch above its limit
+# Output mismatch above its limit
 
-**Seen:** the output sigma at X = X0 = 30 % was 1.69 % FS on 30 seeds of the held core at tt (benches/core_mismatch.sp), against the specification's 1 % FS.
+**Seen:** the mismatch bench gives 1.79% FS sigma over all 30 seeds at tt, mean 49.4% against an ideal 50.0% (whole `.ci/run` of commit 48004bb). The specification's limit is 1% FS.
 
-**Cause:** the npn quad had 24 instances a transistor, and the kit draws every instance's area with 10 % sigma whatever its Nx. The transconductor output mirror was two 16 and 32 um2 devices at gm/ID 7. The reference cell's output mirror ran at gm/ID 16 with 0.15 V of VDS, at the knee, so the VGS mismatch of its small cascodes set Iref.
+**Cause:** the npn quad has 24 instances a transistor, and the kit draws every npn13G2 instance's area with 10% sigma whatever its Nx, so only the count of instances averages. The transconductor output path and the reference cell's output mirror come next. A held-core breakdown of the first redesign (one group mismatched at a time, tt) gave npn quad 0.58, X and X0 copy and output path 0.49 to 0.68, X and X0 OTAs 0.42 to 0.45, reference cell 0.49 to 0.54, buffer 0.21% FS.
 
-**Fix:** 96 npn instances a transistor; R of 4 units in the X and X0 cells; a separate reference cell (ferla_gmref). In both transconductor cells every multi-unit device is one instance of the summed width with one finger a unit (w = units x unit width, ng = units). The kit draws W and L once an instance with 3 nm sigma, so m= on a 1 um unit kept a 0.3 % width error that the drawn units average away. The X cell's output mirror has four times the area at the same W/L and its OTA pairs twice. The reference cell runs no standing current, has 4u/16u and 3u/24u shunt and copy units, and an output mirror at gm/ID 7 and 0.3 V of VDS behind cascodes of matched density.
+**Attempts, none in the design:**
+1. 96 npn instances a transistor, R of 4 units in the X and X0 cells, a separate reference cell without the unused outputs. The held core reached 1.17% FS, but at ff_hot the buffer's phase margin fell to 50.9 deg and the transconductor loops' to 38.6 deg, the core drew 228 uA at tt, and the held-core transfer read 0.64% FS at tt.
+2. The same, with the reference cell's mirror moved off its knee and the multi-unit devices drawn as one instance of summed width. Its notes give 0.95% FS on the held core at tt, but the run ended before the phase margins, settling and supply were measured again, so it was not merged.
 
-| group mismatched alone (20 to 30 seeds, tt) | before | after |
-|---|---|---|
-| whole held core | 1.17 | 0.95 |
-| npn quad | 0.58 | unchanged cells |
-| X and X0 copy and output path | 0.68 | not rerun |
-| X and X0 OTAs | 0.45 | not rerun |
-| reference cell | 0.49 | not rerun |
-| buffer | 0.21 | unchanged cell |
-| standing sinks of X and X0 | 0.11 | |
-| rppd, bias, divider MOS | 0.09, 0.04, 0.00 | |
-
-Inside the old reference cell: output mirror 0.29, copies 0.18, OTAs 0.12 each, standing 0.12, R 0.05, midpoint follower 0.00 % FS.
-
-**Open:** 0.95 % FS meets the 1 % limit but not the 0.8 % asked of the core. The quad alone gives 0.58 % FS at 96 instances, and halving it needs four times the instances, which the falling settle (see core-settle-log-tail.md) cannot afford.
+**Open:** output_mismatch stays in signoff/pending with 1.79% FS.

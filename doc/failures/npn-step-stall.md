@@ -6,4 +6,8 @@
 
 **Fix:** ferla_ls is now a differential (DCVS) shifter, so both output edges are driven and follow the input edge. The input drives the gate of one pull-down and the source of the other, whose gate sits on the new VDDD supply. A tapered inverter chain drives y and yb. A weak PMOS pull-up on the internal node n (W/L = 0.3/40 um, gate on VDDD) sets the safe state when VDDD is absent and draws about 0.25 uA while an input is high, against the old load's 1.5 uA. ferla_ctrl and ferla_column gained a vddd port, and the benches got a VDDD source. The solver options and step limits of the benches are unchanged.
 
-**Runs:** the block bench (benches/ctrl.sp) gives control edges within 1.72 ns and EN edges within 2.62 ns at every corner, and the safe state with VDDD absent, after a VDD ramp and after VDDD collapses. ferla_ctrl draws 8.2 nA from VDD in power-down at ff_hot, of which about 3.3 nA is the rshunt of the sign-off options. The column benches ran to their ends with the same cell except for the complement, which an earlier version took from an inverter on VDDD: vce, wake, settle, swing and supply at tt. With both versions, transfer at tt still stops in one of its three runs at 15.0 us, at the start of the rising s0 edge of the seventh read slot (trouble node s0, then xdut.xctrl.xs0.n). With the current cell, transfer at ss_cold ran to its end. That stop is not explained yet.
+**Second fix:** the DCVS cell alone still left stops inside a rising input edge (transfer at tt, 15.0 and 24.57 us; ff_hot, 45.57 us, each at the start of an r or s0 edge). scripts/controls.py now writes every control edge with corners every 0.25 ns over its 1 ns ramp and at 1.5, 2 and 3 ns after it. ngspice breaks its step at every corner, so no step spans a flip. The edge shape is unchanged.
+
+**Runs:** the block bench of the cell gave control edges within 1.72 ns and EN edges within 2.62 ns at every corner, and the safe state with VDDD absent. In the whole `.ci/run` of commit 48004bb every transient bench ran to its end at every corner and on all 30 mismatch seeds, except vce at tt.
+
+**Open:** vce at tt stops at 1.64 us, on the 5 us VDD ramp with VDDD absent and before any control edge, naming a divider npn13G2. That stop is not traced. npn_vce stays in signoff/pending. The reference run (`make reference`), which would compare the transfer figure with finer step limits, has not been run yet.
