@@ -1,6 +1,7 @@
 * Held core: bias, the three transconductors, divider and output amplifier
 
-* The X and X0 inputs are held at VCM +- X/2 as the crowbarred holds leave them.
+* A bench adds the X and X0 inputs.
+
 * Every local loop has a break at its feedback pin: a 0 V source for voltage
 * injection and a 0 A source for current injection. At DC they join the loop.
 .param fs=0.8 xh=0.3 x0h=0.3
@@ -24,20 +25,13 @@ Vddd vddd 0 {vddd}
 Ven en_src 0 {vddd}
 Ren en_src en 1k
 
-* held inputs, 200 fF holds seen through their select switches
-Vxp xp 0 {1.4+xh*fs/2}
-Vxn xn 0 {1.4-xh*fs/2}
-Vx0p x0p 0 {1.4+x0h*fs/2}
-Vx0n x0n 0 {1.4-x0h*fs/2}
-
 * power-up and bias
 Xls en en_h en_l vddd vdd vss ferla_ls
 Xbias vbn vbp vtop en_h en_l vdd vss ferla_bias
 
-* transconductors with their loop breaks
-Xgx xp xn vcm ix vss rhx fhx rlx flx vbn vbp en_h en_l vdd vss ferla_gm
-Xgx0 x0p x0n vcm ix0 vss rh0 fh0 rl0 fl0 vbn vbp en_h en_l vdd vss ferla_gm
-Xgr vrefp vrefn vcm vss iref rhr fhr rlr flr vbn vbp en_h en_l vdd vss ferla_gm
+* core with its loop breaks
+Xcore xp xn x0p x0n vrefp vrefn vcm sum out vtop voref
++ rhx fhx rlx flx rh0 fh0 rl0 fl0 rhr fhr rlr flr vbn vbp en_h en_l vdd vss ferla_core
 Vbhx fhx rhx dc 0 ac 0
 Ibhx 0 rhx dc 0 ac 0
 Vblx flx rlx dc 0 ac 0
@@ -51,8 +45,7 @@ Ibhr 0 rhr dc 0 ac 0
 Vblr flr rlr dc 0 ac 0
 Iblr 0 rlr dc 0 ac 0
 
-* divider and output amplifier, broken between the amplifier and OUT
-Xdiv ix ix0 iref sum out vtop voref vbn en_h en_l vdd vss ferla_divider
+* output amplifier, broken between the amplifier and OUT
 Xbuf sum voref outb vbn vbp en_h en_l vdd vss ferla_buffer
 Vbo out outb dc 0 ac 0
 Ibo 0 outb dc 0 ac 0

@@ -1,6 +1,7 @@
 FERLA output noise of the held chain at X = X0 = 30% of full scale
 .include ../cells/ferla_column.spice
 .include core.inc
+.include held.inc
 
 * The holds are in their hold state, so ngspice's .noise of the loops joined at
 * their breaks gives the electronic noise; the post step adds the sampled kT/C

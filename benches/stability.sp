@@ -1,6 +1,7 @@
 FERLA stability: loop gain of the output amplifier and of the six transconductor loops
 .include ../cells/ferla_column.spice
 .include core.inc
+.include held.inc
 
 * Each loop gets a voltage run and a current run at its break, combined by
 * Middlebrook's double injection, T = (Tv*Ti - 1)/(Tv + Ti + 2).

@@ -3,8 +3,7 @@
 .include ferla_bias.spice
 .include ferla_pixels.spice
 .include ferla_sh.spice
-.include ferla_gm.spice
-.include ferla_divider.spice
+.include ferla_core.spice
 .include ferla_buffer.spice
 
 .subckt ferla_column pd00 pd01 pd10 pd11 cola colb colavg vcm vrefp vrefn voref out
@@ -44,11 +43,7 @@ Xcl0p x0p vcm zo_h zo_l vdd vss ferla_tg
 Xcl0n x0n vcm zo_h zo_l vdd vss ferla_tg
 
 * transconductors; an unused output tied to vss carries nothing
-Xgx xp xn vcm ix vss rhx rhx rlx rlx vbn vbp en_h en_l vdd vss ferla_gm
-Xgx0 x0p x0n vcm ix0 vss rh0 rh0 rl0 rl0 vbn vbp en_h en_l vdd vss ferla_gm
-Xgr vrefp vrefn vcm vss iref rhr rhr rlr rlr vbn vbp en_h en_l vdd vss ferla_gm
-
-* divider and output amplifier
-Xdiv ix ix0 iref sum out vtop voref vbn en_h en_l vdd vss ferla_divider
+Xcore xp xn x0p x0n vrefp vrefn vcm sum out vtop voref
++ rhx rhx rlx rlx rh0 rh0 rl0 rl0 rhr rhr rlr rlr vbn vbp en_h en_l vdd vss ferla_core
 Xbuf sum voref out vbn vbp en_h en_l vdd vss ferla_buffer
 .ends ferla_column

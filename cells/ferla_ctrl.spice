@@ -13,9 +13,16 @@
 Xpdn n a vss vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
 Xpdnb nb vddd a vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
 
-* cross-coupled loads
+* Cross-coupled loads, unequal on purpose. On a VDD ramp with VDDD absent both
+* pull-downs are off and both loads start on; n carries the output inverter's
+* gate, so equal loads let nb rise first and latch the wrong state (y high,
+* a switch closed) until the weak pull-up rescues it. Xlatnb at a fifth of
+* Xlatn's W/L and 9 fF on nb make n win on ramps from 20 ns to 200 us at every
+* corner. Xlatnb only has to lift nb to turn Xlatn off, so it may be weak;
+* the cap delays the falling output by 0.14 to 0.27 ns.
 Xlatn n nb vdd vdd sg13_hv_pmos w=0.5u l=1u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
-Xlatnb nb n vdd vdd sg13_hv_pmos w=0.5u l=1.5u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
+Xlatnb nb n vdd vdd sg13_hv_pmos w=0.3u l=3u ng=1 as=0.114p ad=0.114p ps=1.36u pd=1.36u
+Xcnb nb vss cap_cmim w=2.5u l=2.5u
 
 * Gate the pull-up from VDDD: about 0.25 uA while a is high, three times that
 * with VDDD absent, when it alone sets the state.

@@ -81,6 +81,22 @@ def transfer(folder):
     return {"error_pct_fs": worst}
 
 
+def core(folder):
+    """The held core over the transfer grid, each point read at the end of its hold."""
+    start, step, count = timing(folder, "grid", 3)
+    if count < 1:
+        raise measure.MeasureError(f"{folder}: the grid has no point")
+    table = measure.read_table(os.path.join(folder, "core.txt"), ["xin", "x0in", "out"])
+    reads = [start + (point + 1) * step - 10e-9 for point in range(int(count))]
+    x, x0, vout = (np.array([measure.value_at(table["x"], table[name], when) for when in reads])
+                   for name in ("xin", "x0in", "out"))
+    worst, index, error = measure.transfer_error(x, x0, vout, VOREF, VFS)
+    for row in zip(x, x0, vout, error):
+        print("point: X {:.4f} V, X0 {:.4f} V, Vout {:.4f} V, error {:+.3f} % FS".format(*row))
+    print(f"worst point: X {x[index]:.4f} V, X0 {x0[index]:.4f} V")
+    return {"error_pct_fs": worst}
+
+
 def mismatch(folder):
     starts, tadc = slots(folder)
     table = measure.read_table(os.path.join(folder, "mismatch.txt"), ["cola", "colavg", "vadc"])
@@ -141,8 +157,10 @@ def pdown(folder):
 
 
 def vce(folder):
-    """Highest VCE of every npn over the run, and the lowest VCE, highest VBC and
-    tail range of Q3 and Q4 while the macro reads. The devices are listed from Q1."""
+    """Highest VCE of every npn over the run; the lowest VCE, highest VBC and
+    tail range of Q3 and Q4 while the macro reads, edges included; and their
+    lowest VCE and highest VBC once each read has settled. The devices are
+    listed from Q1."""
     (count,) = timing(folder, "npn", 1)
     start, stop = timing(folder, "operate", 2)
     names = []
@@ -157,8 +175,14 @@ def vce(folder):
     print(f"worst reverse VEB: {worst_veb:.3f} V")
     quad = [tuple(table[f"{node}{index}"] for node in "cbe") for index in (2, 3)]
     vce_min, vbc_max = measure.junction_extremes(table["x"], quad, start, stop)
+    # settled: the last 100 ns before the ADC opens, in each read
+    starts, tadc = slots(folder)
+    settled = [measure.junction_extremes(table["x"], quad, edge - 100e-9, edge)
+               for edge in (begin + CROWBAR + tadc for begin in starts)]
     tail = table["e2"]
     return {"vce_max_v": worst_vce, "quad_vce_min_v": vce_min, "quad_vbc_max_v": vbc_max,
+            "quad_vce_settled_min_v": min(low for low, _ in settled),
+            "quad_vbc_settled_max_v": max(high for _, high in settled),
             "tail_min_v": measure.window_min(table["x"], tail, start, stop),
             "tail_max_v": -measure.window_min(table["x"], -tail, start, stop)}
 
@@ -264,7 +288,7 @@ def startup(folder):
 
 BENCHES = {name: globals()[name] for name in (
     "transfer", "mismatch", "swing", "settle", "wake", "supply", "pdown", "vce",
-    "stability", "noise", "chain", "startup")}
+    "stability", "noise", "chain", "startup", "core")}
 
 
 def main(argv):

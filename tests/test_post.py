@@ -138,7 +138,7 @@ def quad_run(folder, q3, q4, extra=()):
 
 
 def test_vce_takes_collector_minus_emitter_not_the_reverse(tmp_path):
-    log(tmp_path, "npn 5", "operate 0 1e-6")
+    log(tmp_path, "npn 5", "operate 0 1e-6", "timing 0 1e-6 0.1e-6 1 1")
     emitter = np.full(11, 0.5)
     emitter[5] = -0.3
     quad_run(tmp_path, (1.2, 1.1, 0.5), (1.2, 1.1, 0.5), [(1.2, 2.0, emitter)])
@@ -147,7 +147,7 @@ def test_vce_takes_collector_minus_emitter_not_the_reverse(tmp_path):
 
 
 def test_vce_reports_the_quad_and_its_tail(tmp_path):
-    log(tmp_path, "npn 4", "operate 0 1e-6")
+    log(tmp_path, "npn 4", "operate 0 1e-6", "timing 0 1e-6 0.1e-6 1 1")
     quad_run(tmp_path, (1.2, 1.25, 0.55), (1.2, 1.1, 0.45))
     figures = post.vce(str(tmp_path))
     assert figures["quad_vce_min_v"] == pytest.approx(0.65)
@@ -158,6 +158,28 @@ def test_vce_reports_the_quad_and_its_tail(tmp_path):
     figures = post.vce(str(tmp_path))
     assert figures["quad_vce_min_v"] == pytest.approx(0.65)
     assert figures["quad_vbc_max_v"] == pytest.approx(0.05)
+
+
+def test_vce_settled_quad_skips_an_edge_but_not_the_sample(tmp_path):
+    # read from 0: the ADC opens at 0.92 us, so only 0.82 to 0.92 us counts as settled
+    log(tmp_path, "npn 4", "operate 0 1e-6", "timing 0 1e-6 0.1e-6 1 1")
+    base = np.full(11, 1.1)
+    base[3] = 1.9  # a crowbar edge: VBC 0.7 V
+    collector = np.full(11, 1.2)
+    collector[9] = 0.9  # at the sample: VCE 0.4 V, VBC 0.2 V
+    quad_run(tmp_path, (1.2, base, 0.5), (collector, 1.1, 0.5))
+    figures = post.vce(str(tmp_path))
+    assert figures["quad_vbc_max_v"] == pytest.approx(0.7)
+    assert figures["quad_vbc_settled_max_v"] == pytest.approx(0.2)
+    assert figures["quad_vce_min_v"] == pytest.approx(0.4)
+    assert figures["quad_vce_settled_min_v"] == pytest.approx(0.4)
+
+
+def test_vce_fails_without_its_read_timing(tmp_path):
+    log(tmp_path, "npn 4", "operate 0 1e-6")
+    quad_run(tmp_path, (1.2, 1.1, 0.5), (1.2, 1.1, 0.5))
+    with pytest.raises(measure.MeasureError):
+        post.vce(str(tmp_path))
 
 
 def test_vce_fails_without_its_operating_window(tmp_path):
@@ -252,3 +274,35 @@ def test_startup_normalises_to_the_settled_zero_state(tmp_path):
 def test_main_fails_on_a_folder_without_results(tmp_path, capsys):
     assert post.main(["post", "chain", str(tmp_path)]) == 1
     assert post.main(["post", "nosuchbench", str(tmp_path)]) == 2
+
+
+def core_run(folder, points, settle=None):
+    """A held-core record: (X, X0, Vout) held for 2 us each after a 5 us warm-up."""
+    t = np.linspace(0, 5e-6 + 2e-6 * len(points), 20001)
+    x, x0, out = (np.full(t.size, value) for value in (0.24, 0.24, 1.8))
+    for index, (xv, x0v, vout) in enumerate(points):
+        inside = t >= 5e-6 + index * 2e-6
+        x, x0, out = np.where(inside, xv, x), np.where(inside, x0v, x0), np.where(inside, vout, out)
+    write(folder, "core.txt", [t, x, x0, out])
+
+
+def test_core_reads_each_point_at_the_end_of_its_hold(tmp_path):
+    log(tmp_path, "grid 5e-6 2e-6 3")
+    ideal = lambda x, x0: 1.2 + 1.2 * x / (x + x0)
+    core_run(tmp_path, [(0.016, 0.24, ideal(0.016, 0.24)), (0.8, 0.24, ideal(0.8, 0.24) - 0.012),
+                        (0.08, 0.08, ideal(0.08, 0.08) + 0.006)])
+    assert post.core(str(tmp_path))["error_pct_fs"] == pytest.approx(1.0, abs=1e-6)
+
+
+def test_core_fails_on_a_short_record(tmp_path):
+    log(tmp_path, "grid 5e-6 2e-6 4")
+    core_run(tmp_path, [(0.016, 0.24, 1.28)] * 3)
+    with pytest.raises(measure.MeasureError):
+        post.core(str(tmp_path))
+
+
+def test_core_fails_without_its_grid(tmp_path):
+    core_run(tmp_path, [(0.016, 0.24, 1.28)])
+    log(tmp_path, "grid 5e-6 2e-6")
+    with pytest.raises(measure.MeasureError):
+        post.core(str(tmp_path))

@@ -10,4 +10,8 @@
 
 **Runs:** the block bench of the cell gave control edges within 1.72 ns and EN edges within 2.62 ns at every corner, and the safe state with VDDD absent. In the whole `.ci/run` of commit 48004bb every transient bench ran to its end at every corner and on all 30 mismatch seeds, except vce at tt.
 
-**Open:** vce at tt stops at 1.64 us, on the 5 us VDD ramp with VDDD absent and before any control edge, naming a divider npn13G2. That stop is not traced. npn_vce stays in signoff/pending. The reference run (`make reference`), which would compare the transfer figure with finer step limits, has not been run yet.
+**Third cause, the vce stop at tt:** vce at tt stopped at 1.64 us, on its 5 us VDD ramp with VDDD absent and before any control edge, naming a divider npn13G2. A run of the same deck to 1.64 us with every node saved showed every level shifter latched the wrong way during the ramp: with both pull-downs off, both cross-coupled loads start on, and n, which carries the output inverter's gate, rose slower than nb, so nb won. From 1.17 us every y output sat at VDD (EN and every switch on), and the weak pull-up on n then dragged n up until all 28 shifters flipped back together at 1.63 us, a slow-input flip with no input edge to hold the step small. A block bench of the shifter alone over VDD ramps of 20 ns, 5 us and 200 us showed the same wrong state at 5 us at every corner (y up to 1.12 V at ss_cold) and a 20 ns ramp that left y latched at VDD.
+
+**Third fix:** Xlatnb is now a fifth of Xlatn's W/L (0.3/3 um against 0.5/1 um) and nb carries 9 fF of MIM to VSS, so n wins on every ramp. In the block bench, y stays under 9 mV on the 5 us and 200 us ramps at all three corners and ends low on the 20 ns ramp (a 1.9 V glitch at ff_hot while VDD rises in 20 ns). The falling output is 0.14 to 0.27 ns later (100 fF load). `signoff sim` of vce then ran to its end at all three corners: vce_max_v 1.05, 0.90 and 1.12 V at tt, ss_cold and ff_hot.
+
+**Open:** the reference run (`make reference`), which compares the transfer figure with finer step limits, has not been run yet.
