@@ -16,29 +16,28 @@ fixed time.
 ```
  pd00 pd01 pd10 pd11 (photodiodes)
    |    |    |    |
- +-------------------+  cola  +-----------+  xp,xn   +---------+ ix
- | ferla_pixels      |------->| ferla_sh  |--------->| ferla_gm|----+
- | 2x2 3T pixels,    |  colb  | x4 (one a |          +---------+    |   +---------------+ sum +--------------+
- | blind node on the |------->| pixel)    |                         +-->| ferla_divider |---->| ferla_buffer |--> OUT
- | shared MIMs       | colavg +-----------+  x0p,x0n +---------+ ix0    | Q1-Q4, RL, CF |<----| Miller op-amp|    (2 pF ADC)
- |                   |------->| ferla_sh  |--------->| ferla_gm|------->|               | out +--------------+
- +-------------------+        | x1 + 3    |          +---------+        +---------------+
-                              | idle      |  VREFP,  +---------+ iref      ^ vtop
-                              +-----------+  VREFN ->| ferla_gm|-----------+
-   EN and controls (1.2 V)                           +---------+   +------------+
-   --> ferla_ctrl (level shifters) --> every switch and en/enb      | ferla_bias |--> vbn, vbp, vtop
-                                                                    +------------+
+ +-------------------+  cola  +-----------+  xp,xn    +-------------------------+
+ | ferla_pixels      |------->| ferla_sh  |---------->| ferla_core              | sum +--------------+
+ | 2x2 3T pixels,    |  colb  | x4 (one a |           |  X, X0 and reference    |---->| ferla_buffer |--> OUT
+ | blind node on the |------->| pixel)    |           |  transconductors,       | out | Miller op-amp|    (2 pF ADC)
+ | shared MIMs       | colavg +-----------+  x0p,x0n  |  npn13G2 quad, RL, CF   |<----|              |
+ |                   |------->| ferla_sh  |---------->|                         |     +--------------+
+ +-------------------+        | x4, mean  |  VREFP,   |                         |
+                              +-----------+  VREFN -->|                         |<-- vtop, vbn, vbp
+                                                      +-------------------------+
+   EN and controls (1.2 V)                                   +------------+
+   --> ferla_ctrl (level shifters, VDDD to VDD) --> every     | ferla_bias |--> vbn, vbp, vtop
+       switch and en/enb                                      +------------+
 ```
 
 | cell | function |
 |---|---|
 | ferla_pixels | four 3T pixels with transmission-gate selects, an exposure MIM on each photodiode, and the blind pixel on pixel 00's MIM node; the four MIMs are shorted together after the freeze and hold the block mean. Also the three 5 uA column sinks |
-| ferla_sh | one read's hold: a signal and a reset MIM of 200 fF, crowbar, and the select and clamp onto a transconductor input |
-| ferla_gm | rppd-degenerated transconductor, R = 8 units of 10.35 kOhm, output (inp - inn)/R at a 1:1 and a 1:4 cascoded sink |
-| ferla_divider | npn13G2 quad, Iout = Iref*Ix/(Ix+Ix0), RL = 6 R and CF from the summing node to OUT |
+| ferla_sh | one read's hold, alike for a pixel and for the block mean: a signal and a reset MIM of 0.5 pF with top-plate clamps to VCM, a crowbar, and the select onto a transconductor input. Read k selects pixel hold k and mean hold k on the same edges |
+| ferla_core | the X, X0 and reference transconductors (rppd-degenerated, R = 8 units of 10.35 kOhm, output (inp - inn)/R), the npn13G2 quad with Iout = Iref*Ix/(Ix+Ix0), and RL = 6 R with CF from the summing node to OUT |
 | ferla_buffer | two-stage Miller op-amp that holds the summing node at VOREF and drives OUT |
 | ferla_bias | beta multiplier on rppd with start-up and power-down, unit biases vbn and vbp, and the VTOP supply of the divider |
-| ferla_ctrl | ratioed level shifters; a low or absent 1.2 V input gives the safe state |
+| ferla_ctrl | differential level shifters from VDDD to VDD; a low input, or VDDD absent, gives the safe state |
 | ferla_column | the top level that the benches include |
 
 ## Ports
@@ -52,20 +51,24 @@ fixed time.
 | cola, colb, colavg | analog | | column lines, brought out for test and for driven-column benches |
 | EN | input | 1.2 V logic | low (or no logic supply) powers the macro down |
 | frz shr rst0 rst1 rstb sel0 sel1 selb | input | 1.2 V logic | pixel controls |
-| s0 s1 zs0 zs1 r c00 c01 c10 c11 o00 o01 o10 o11 zo | input | 1.2 V logic | X holds |
-| sa zsa ra ca oa zoa | input | 1.2 V logic | mean hold |
+| s0 s1 zs0 zs1 r zr c00 c01 c10 c11 o00 o01 o10 o11 zo | input | 1.2 V logic | X holds and the transconductor input clamp |
+| sa zsa ra zra | input | 1.2 V logic | mean holds; their crowbar and select are c00 to o11 |
+| VDDD | supply | 1.08 to 1.32 V | logic supply of the level shifters, may be absent |
 
-The level shifters need no logic supply of their own: each input drives an NMOS gate against a weak
-pull-up, so the inputs' high level is whatever the logic supply is (1.08 to 1.32 V).
+Each level shifter is a cross-coupled pair with a pull-down on each side: the input drives one
+pull-down's gate and the other's source, whose gate sits on VDDD, so both edges are driven and the
+input pins see only NMOS. With VDDD absent, a weak pull-up and an unequal latch hold every output in
+its safe state (switches open, EN low) while VDD ramps.
 
 ## Operation
 
 The pixels are reset with their MIMs connected, and the macro may sleep through the exposure. EN
 rises 5 us before the freeze. The signals of row 1 and then row 0 are sampled onto their holds,
 the freeze opens the MIM switches, the MIMs are shorted onto the blind node, and the mean is
-sampled, reset with the MIMs still shorted, and its reset level sampled. Each of the four reads
-then clamps the X transconductor input to VCM, resets its pixel's row, samples the reset level and
-closes the crowbar, which puts VCM +- X/2 on the transconductor. The ADC samples OUT 1 us later.
+sampled onto all four mean holds at once, reset with the MIMs still shorted, and its reset level
+sampled. Each read k then clamps both transconductor inputs to VCM, selects pixel hold k and mean
+hold k, resets its pixel's row, samples the reset level and closes both crowbars on one edge, which
+puts VCM +- X/2 and VCM +- X0/2 on the transconductors. The ADC samples OUT 1 us later.
 `benches/frame.inc` and `benches/reads.inc`, generated by `scripts/controls.py`, give the exact times.
 
 ## Results
