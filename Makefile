@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/ferla.toml
 CORNER ?= tt
 
-.PHONY: all tables controls sim main test check signoff lock reference clean
+.PHONY: all tables controls sim main test check signoff lock reference crossings clean
 
 all: controls test
 
@@ -50,3 +50,7 @@ clean:
 # convergence of the transfer figure in the time step, outside CI: make reference CORNER=tt
 reference: controls
 	$(PYTHON) scripts/reference.py --bench transfer --corner $(CORNER)
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+crossings: controls
+	$(PYTHON) scripts/crossings.py

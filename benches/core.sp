@@ -4,12 +4,14 @@ FERLA core transfer from held inputs over the transfer grid
 
 * X0 at 30% (points 1 to 7), 60% (8 to 14) and 10% (15 to 21) of full scale
 * after a warm-up at X = X0 = 30%; each point is held for tstep and read at
-* its end
-.param tw=5u tstep=2u count=21
-.param tstop={tw+count*tstep}
+* its end. Then X sits at -5 mV, as a transconductor offset leaves it at the
+* clamp, and steps to 2% at X0 = 10%, held for tsettle.
+.param tw=5u tstep=2u count=21 tsettle=3.2u
+.param toffset={tw+count*tstep+2u}
+.param tstop={toffset+tsettle}
 
 * held inputs, stepped in 10 ns
-Vxp xp 0 PWL(0 {1.4+0.3*fs/2} {tw} {1.4+0.3*fs/2} {tw+0*tstep+10n} {1.4+0.02*fs/2}
+Vxp xp 0 PWL(0 {1.4+0.3*fs/2} {tw} {1.4+0.3*fs/2} {tw+10n} {1.4+0.02*fs/2}
 + {tw+1*tstep} {1.4+0.02*fs/2} {tw+1*tstep+10n} {1.4+0.05*fs/2} {tw+2*tstep} {1.4+0.05*fs/2}
 + {tw+2*tstep+10n} {1.4+0.1*fs/2} {tw+3*tstep} {1.4+0.1*fs/2} {tw+3*tstep+10n} {1.4+0.2*fs/2}
 + {tw+4*tstep} {1.4+0.2*fs/2} {tw+4*tstep+10n} {1.4+0.4*fs/2} {tw+5*tstep} {1.4+0.4*fs/2}
@@ -23,8 +25,10 @@ Vxp xp 0 PWL(0 {1.4+0.3*fs/2} {tw} {1.4+0.3*fs/2} {tw+0*tstep+10n} {1.4+0.02*fs/
 + {tw+16*tstep} {1.4+0.05*fs/2} {tw+16*tstep+10n} {1.4+0.1*fs/2} {tw+17*tstep} {1.4+0.1*fs/2}
 + {tw+17*tstep+10n} {1.4+0.15*fs/2} {tw+18*tstep} {1.4+0.15*fs/2} {tw+18*tstep+10n} {1.4+0.2*fs/2}
 + {tw+19*tstep} {1.4+0.2*fs/2} {tw+19*tstep+10n} {1.4+0.3*fs/2} {tw+20*tstep} {1.4+0.3*fs/2}
-+ {tw+20*tstep+10n} {1.4+0.4*fs/2})
-Vxn xn 0 PWL(0 {1.4-0.3*fs/2} {tw} {1.4-0.3*fs/2} {tw+0*tstep+10n} {1.4-0.02*fs/2}
++ {tw+20*tstep+10n} {1.4+0.4*fs/2}
++ {tw+21*tstep} {1.4+0.4*fs/2} {tw+21*tstep+10n} {1.4-0.00625*fs/2}
++ {tw+21*tstep+2u} {1.4-0.00625*fs/2} {tw+21*tstep+2u+10n} {1.4+0.02*fs/2})
+Vxn xn 0 PWL(0 {1.4-0.3*fs/2} {tw} {1.4-0.3*fs/2} {tw+10n} {1.4-0.02*fs/2}
 + {tw+1*tstep} {1.4-0.02*fs/2} {tw+1*tstep+10n} {1.4-0.05*fs/2} {tw+2*tstep} {1.4-0.05*fs/2}
 + {tw+2*tstep+10n} {1.4-0.1*fs/2} {tw+3*tstep} {1.4-0.1*fs/2} {tw+3*tstep+10n} {1.4-0.2*fs/2}
 + {tw+4*tstep} {1.4-0.2*fs/2} {tw+4*tstep+10n} {1.4-0.4*fs/2} {tw+5*tstep} {1.4-0.4*fs/2}
@@ -38,8 +42,10 @@ Vxn xn 0 PWL(0 {1.4-0.3*fs/2} {tw} {1.4-0.3*fs/2} {tw+0*tstep+10n} {1.4-0.02*fs/
 + {tw+16*tstep} {1.4-0.05*fs/2} {tw+16*tstep+10n} {1.4-0.1*fs/2} {tw+17*tstep} {1.4-0.1*fs/2}
 + {tw+17*tstep+10n} {1.4-0.15*fs/2} {tw+18*tstep} {1.4-0.15*fs/2} {tw+18*tstep+10n} {1.4-0.2*fs/2}
 + {tw+19*tstep} {1.4-0.2*fs/2} {tw+19*tstep+10n} {1.4-0.3*fs/2} {tw+20*tstep} {1.4-0.3*fs/2}
-+ {tw+20*tstep+10n} {1.4-0.4*fs/2})
-Vx0p x0p 0 PWL(0 {1.4+0.3*fs/2} {tw} {1.4+0.3*fs/2} {tw+0*tstep+10n} {1.4+0.3*fs/2}
++ {tw+20*tstep+10n} {1.4-0.4*fs/2}
++ {tw+21*tstep} {1.4-0.4*fs/2} {tw+21*tstep+10n} {1.4+0.00625*fs/2}
++ {tw+21*tstep+2u} {1.4+0.00625*fs/2} {tw+21*tstep+2u+10n} {1.4-0.02*fs/2})
+Vx0p x0p 0 PWL(0 {1.4+0.3*fs/2} {tw} {1.4+0.3*fs/2} {tw+10n} {1.4+0.3*fs/2}
 + {tw+1*tstep} {1.4+0.3*fs/2} {tw+1*tstep+10n} {1.4+0.3*fs/2} {tw+2*tstep} {1.4+0.3*fs/2}
 + {tw+2*tstep+10n} {1.4+0.3*fs/2} {tw+3*tstep} {1.4+0.3*fs/2} {tw+3*tstep+10n} {1.4+0.3*fs/2}
 + {tw+4*tstep} {1.4+0.3*fs/2} {tw+4*tstep+10n} {1.4+0.3*fs/2} {tw+5*tstep} {1.4+0.3*fs/2}
@@ -54,7 +60,7 @@ Vx0p x0p 0 PWL(0 {1.4+0.3*fs/2} {tw} {1.4+0.3*fs/2} {tw+0*tstep+10n} {1.4+0.3*fs
 + {tw+17*tstep+10n} {1.4+0.1*fs/2} {tw+18*tstep} {1.4+0.1*fs/2} {tw+18*tstep+10n} {1.4+0.1*fs/2}
 + {tw+19*tstep} {1.4+0.1*fs/2} {tw+19*tstep+10n} {1.4+0.1*fs/2} {tw+20*tstep} {1.4+0.1*fs/2}
 + {tw+20*tstep+10n} {1.4+0.1*fs/2})
-Vx0n x0n 0 PWL(0 {1.4-0.3*fs/2} {tw} {1.4-0.3*fs/2} {tw+0*tstep+10n} {1.4-0.3*fs/2}
+Vx0n x0n 0 PWL(0 {1.4-0.3*fs/2} {tw} {1.4-0.3*fs/2} {tw+10n} {1.4-0.3*fs/2}
 + {tw+1*tstep} {1.4-0.3*fs/2} {tw+1*tstep+10n} {1.4-0.3*fs/2} {tw+2*tstep} {1.4-0.3*fs/2}
 + {tw+2*tstep+10n} {1.4-0.3*fs/2} {tw+3*tstep} {1.4-0.3*fs/2} {tw+3*tstep+10n} {1.4-0.3*fs/2}
 + {tw+4*tstep} {1.4-0.3*fs/2} {tw+4*tstep+10n} {1.4-0.3*fs/2} {tw+5*tstep} {1.4-0.3*fs/2}
@@ -70,12 +76,13 @@ Vx0n x0n 0 PWL(0 {1.4-0.3*fs/2} {tw} {1.4-0.3*fs/2} {tw+0*tstep+10n} {1.4-0.3*fs
 + {tw+19*tstep} {1.4-0.1*fs/2} {tw+19*tstep+10n} {1.4-0.1*fs/2} {tw+20*tstep} {1.4-0.1*fs/2}
 + {tw+20*tstep+10n} {1.4-0.1*fs/2})
 
-.csparam twc={tw} tstepc={tstep} countc={count} tstopc={tstop}
+.csparam twc={tw} tstepc={tstep} countc={count} tstopc={tstop} toffsetc={toffset}
 .options klu
 .control
 set wr_singlescale
 save v(xp) v(xn) v(x0p) v(x0n) v(out)
 echo "grid $&twc $&tstepc $&countc"
+echo "offset $&toffsetc $&tstopc"
 tran 20n $&tstopc 0 10n
 wrdata core.txt v(xp)-v(xn) v(x0p)-v(x0n) v(out)
 .endc

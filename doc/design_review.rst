@@ -92,9 +92,9 @@ test or run that covers it. The bench names are those of ``signoff/ferla.toml``.
      - Misses settling
      - A keep-alive current flows in the output mirror at X = 0 and is returned at the
        output.
-     - settle bench, dim read at X = 2%, X0 = 10% from the clamp (X = 0). The start from a
-       -5 mV offset was run only in the transconductor's own block bench (232 to 301 ns at the
-       three corners), so it is listed in ``signoff/pending``
+     - settle bench, dim read at X = 2%, X0 = 10% from the clamp (X = 0); core bench, a step
+       of the held X input from -5 mV to 2% at X0 = 10%, printing its settling time at every
+       corner
 
 Review of the first transistor cut
 ----------------------------------
@@ -145,8 +145,12 @@ carries, and the last column names the bench or test that shows it.
        0.84 V and Q3's base-collector junction was forward by up to 0.38 V at ss_cold.
      - Degrades margin
      - Each replica diode is four Nx = 10 instances, 50 nA an emitter unit, the quad's own
-       density near mid-scale.
-     - vce bench, printing the quad's lowest VCE, highest VBC and the tail range
+       density near mid-scale. Once a read has settled, Q3 and Q4 keep VCE of 0.50 V or more
+       and VBC of 0.10 V or less at tt, and the tail sits at 0.50 to 0.64 V (``signoff sim``
+       of the vce bench at commit 377c652). At each crowbar edge the quad still saturates for
+       a few hundred ns, which is open in ``signoff/pending``.
+     - vce bench, printing the quad's lowest VCE, highest VBC and the tail range, edges
+       included and settled
    * - V5
      - phase_margin read a loop and its negative alike, and the stability bench measured one
        operating point with the ADC switch closed.
@@ -159,8 +163,11 @@ carries, and the last column names the bench or test that shows it.
      - ngspice stopped with "timestep too small" on seven rows, always 9 to 13 ns after a
        falling control input, where the ratioed level shifter snapped late.
      - Leaves rows unmeasured
-     - See ``doc/failures/npn-step-stall.md`` for the level shifter that follows both input
-       edges at once.
+     - Differential level shifters on VDDD, so both output edges follow the input within
+       2 ns, and PWL corners inside each control edge and over the 3 ns after it. The latch is
+       unequal, so it holds its safe state while VDD ramps with VDDD absent, which removed
+       the last stop (vce at tt, on the ramp). Design failure note "Transient stops after
+       control edges".
      - every transient bench to its end at every corner and seed; ``make reference``
        against a run at a finer step limit
    * - V7
@@ -168,5 +175,6 @@ carries, and the last column names the bench or test that shows it.
        corner.
      - CI passes its 30 minute aim
      - The transfer bench powers up once and reads all 21 points in one run. The stability
-       bench runs the transconductor loops only where the switch state matters to them.
+       bench runs the transconductor loops only where the switch state matters to them. The
+       core cell writes parallel MOS units as one instance with m.
      - CI wall time printed by ``.ci/run``; each bench's time in the README

@@ -94,7 +94,10 @@ def core(folder):
     for row in zip(x, x0, vout, error):
         print("point: X {:.4f} V, X0 {:.4f} V, Vout {:.4f} V, error {:+.3f} % FS".format(*row))
     print(f"worst point: X {x[index]:.4f} V, X0 {x0[index]:.4f} V")
-    return {"error_pct_fs": worst}
+    edge, end = timing(folder, "offset", 2)
+    spent = measure.settle_time(table["x"], table["out"], edge, end, BAND)
+    print(f"step from X = -5 mV to 2% at X0 = 10%: settled in {spent * 1e9:.0f} ns")
+    return {"error_pct_fs": worst, "t_offset_settle_us": spent * 1e6}
 
 
 def mismatch(folder):

@@ -276,33 +276,53 @@ def test_main_fails_on_a_folder_without_results(tmp_path, capsys):
     assert post.main(["post", "nosuchbench", str(tmp_path)]) == 2
 
 
-def core_run(folder, points, settle=None):
-    """A held-core record: (X, X0, Vout) held for 2 us each after a 5 us warm-up."""
-    t = np.linspace(0, 5e-6 + 2e-6 * len(points), 20001)
+def core_run(folder, points, tau=100e-9):
+    """A held-core record: (X, X0, Vout) held for 2 us each after a 5 us warm-up, then
+    2 us at X = -5 mV and 3.2 us at X = 2%, X0 = 10%, where Vout settles with time constant tau."""
+    grid_end = 5e-6 + 2e-6 * len(points)
+    edge = grid_end + 2e-6
+    t = np.linspace(0, edge + 3.2e-6, 40001)
     x, x0, out = (np.full(t.size, value) for value in (0.24, 0.24, 1.8))
     for index, (xv, x0v, vout) in enumerate(points):
         inside = t >= 5e-6 + index * 2e-6
         x, x0, out = np.where(inside, xv, x), np.where(inside, x0v, x0), np.where(inside, vout, out)
+    x = np.where(t >= grid_end, -0.005, x)
+    x0 = np.where(t >= grid_end, 0.08, x0)
+    out = np.where(t >= grid_end, 1.2, out)
+    final = 1.2 + 1.2 * 0.016 / 0.096
+    out = np.where(t >= edge, final - (final - 1.2) * np.exp(-(t - edge) / tau), out)
+    x = np.where(t >= edge, 0.016, x)
     write(folder, "core.txt", [t, x, x0, out])
+    return edge, t[-1]
 
 
 def test_core_reads_each_point_at_the_end_of_its_hold(tmp_path):
-    log(tmp_path, "grid 5e-6 2e-6 3")
     ideal = lambda x, x0: 1.2 + 1.2 * x / (x + x0)
-    core_run(tmp_path, [(0.016, 0.24, ideal(0.016, 0.24)), (0.8, 0.24, ideal(0.8, 0.24) - 0.012),
-                        (0.08, 0.08, ideal(0.08, 0.08) + 0.006)])
-    assert post.core(str(tmp_path))["error_pct_fs"] == pytest.approx(1.0, abs=1e-6)
+    edge, end = core_run(tmp_path, [(0.016, 0.24, ideal(0.016, 0.24)), (0.8, 0.24, ideal(0.8, 0.24) - 0.012),
+                                    (0.08, 0.08, ideal(0.08, 0.08) + 0.006)])
+    log(tmp_path, "grid 5e-6 2e-6 3", f"offset {edge} {end}")
+    figures = post.core(str(tmp_path))
+    assert figures["error_pct_fs"] == pytest.approx(1.0, abs=1e-6)
+    # 0.2 V step into a 6 mV band: tau * ln(0.2 / 0.006)
+    assert figures["t_offset_settle_us"] == pytest.approx(0.1 * math.log(0.2 / 0.006), rel=0.02)
 
 
 def test_core_fails_on_a_short_record(tmp_path):
-    log(tmp_path, "grid 5e-6 2e-6 4")
-    core_run(tmp_path, [(0.016, 0.24, 1.28)] * 3)
+    edge, end = core_run(tmp_path, [(0.016, 0.24, 1.28)] * 3)
+    log(tmp_path, "grid 5e-6 2e-6 12", f"offset {edge} {end}")
     with pytest.raises(measure.MeasureError):
         post.core(str(tmp_path))
 
 
 def test_core_fails_without_its_grid(tmp_path):
+    edge, end = core_run(tmp_path, [(0.016, 0.24, 1.28)])
+    log(tmp_path, "grid 5e-6 2e-6", f"offset {edge} {end}")
+    with pytest.raises(measure.MeasureError):
+        post.core(str(tmp_path))
+
+
+def test_core_fails_without_its_offset_step(tmp_path):
     core_run(tmp_path, [(0.016, 0.24, 1.28)])
-    log(tmp_path, "grid 5e-6 2e-6")
+    log(tmp_path, "grid 5e-6 2e-6 1")
     with pytest.raises(measure.MeasureError):
         post.core(str(tmp_path))
