@@ -168,8 +168,9 @@ carries, and the last column names the bench or test that shows it.
        unequal, so it holds its safe state while VDD ramps with VDDD absent, which removed
        the last stop (vce at tt, on the ramp). Design failure note "Transient stops after
        control edges".
-     - every transient bench to its end at every corner and seed; ``make reference``
-       against a run at a finer step limit
+     - every transient bench to its end at every corner and seed; ``make reference`` at tt
+       (commit 377c652): the 10 ns step limit of CI lies within 0.014% FS of a 0.25 ns run,
+       and halving 0.5 ns moved no point by more than 0.002% FS
    * - V7
      - CI took 1583 s with seven rows unfinished, and the transfer bench 11 to 18 minutes a
        corner.

@@ -56,7 +56,8 @@ def points(folder):
     if not os.path.isfile(path):
         raise SystemExit(f"reference: {path} is missing; the run did not finish")
     with open(path) as handle:
-        return [float(row["vout_v"]) for row in csv.DictReader(handle)]
+        return [(float(row["vout_v"]) / FULL_SCALE_OUT * 100, float(row["error_pct_fs"]))
+                for row in csv.DictReader(handle)]
 
 
 def main():
@@ -81,12 +82,13 @@ def main():
     values = [runs[name] for name in names]
     if len({len(value) for value in values}) != 1:
         sys.exit("reference: the runs hold different numbers of points")
+    # compare OUT and each point's error against the law, both in % FS
+    moves = lambda one, other, index: max(abs(a[index] - b[index]) for a, b in zip(one, other))
     for coarse, fine, step in zip(values, values[1:], args.steps[1:]):
-        moved = max(abs(a - b) for a, b in zip(coarse, fine)) / FULL_SCALE_OUT * 100
-        print(f"reference: to {step}, largest move {moved:.3f} % FS")
-    against = max(abs(a - b) for a, b in zip(values[0], values[-1])) / FULL_SCALE_OUT * 100
-    print(f"reference: {args.steps[0]} against {args.steps[-1]}, largest difference {against:.3f} % FS")
-
+        print(f"reference: to {step}, largest move of OUT {moves(coarse, fine, 0):.4f} % FS, "
+              f"of an error {moves(coarse, fine, 1):.4f} % FS")
+    print(f"reference: {args.steps[0]} against {args.steps[-1]}, largest difference of OUT "
+          f"{moves(values[0], values[-1], 0):.4f} % FS, of an error {moves(values[0], values[-1], 1):.4f} % FS")
 
 if __name__ == "__main__":
     main()
