@@ -169,8 +169,8 @@ carries, and the last column names the bench or test that shows it.
        the last stop (vce at tt, on the ramp). Design failure note "Transient stops after
        control edges".
      - every transient bench to its end at every corner and seed; ``make reference`` at tt
-       (commit 377c652): the 10 ns step limit of CI lies within 0.014% FS of a 0.25 ns run,
-       and halving 0.5 ns moved no point by more than 0.002% FS
+       and ff_hot (cells of commit 377c652): the 10 ns step limit of CI lies within 0.014 and
+       0.029% FS of a 0.25 ns run, and halving 0.5 ns moved no point by more than 0.002% FS
    * - V7
      - CI took 1583 s with seven rows unfinished, and the transfer bench 11 to 18 minutes a
        corner.

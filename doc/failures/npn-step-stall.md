@@ -14,4 +14,4 @@
 
 **Third fix:** Xlatnb is now a fifth of Xlatn's W/L (0.3/3 um against 0.5/1 um) and nb carries 9 fF of MIM to VSS, so n wins on every ramp. In the block bench, y stays under 9 mV on the 5 us and 200 us ramps at all three corners and ends low on the 20 ns ramp (a 1.9 V glitch at ff_hot while VDD rises in 20 ns). The falling output is 0.14 to 0.27 ns later (100 fF load). `signoff sim` of vce then ran to its end at all three corners: vce_max_v 1.05, 0.90 and 1.12 V at tt, ss_cold and ff_hot.
 
-**Convergence:** `make reference CORNER=tt` at commit 377c652 ran the transfer bench with step limits of 10 ns (as in CI), 0.5 ns and 0.25 ns, each to its end. Halving 0.5 ns to 0.25 ns moved no point's OUT by more than 0.002% FS and no point's error by more than 0.001% FS, and the 10 ns run lies within 0.008% FS (OUT) and 0.014% FS (error) of the 0.25 ns run. The worst-point figures were 1.548, 1.562 and 1.563% FS. The other two corners have not been run at the finer limits.
+**Convergence:** `make reference CORNER=tt` at commit 377c652 ran the transfer bench with step limits of 10 ns (as in CI), 0.5 ns and 0.25 ns, each to its end. Halving 0.5 ns to 0.25 ns moved no point's OUT by more than 0.002% FS and no point's error by more than 0.001% FS, and the 10 ns run lies within 0.008% FS (OUT) and 0.014% FS (error) of the 0.25 ns run. The worst-point figures were 1.548, 1.562 and 1.563% FS. At ff_hot (same commit's cells) halving 0.5 ns moved no point by more than 0.001% FS (OUT) and 0.0014% FS (error), and the 10 ns run lies within 0.011% FS (OUT) and 0.029% FS (error) of the 0.25 ns run. ss_cold has not been run at the finer limits.
