@@ -2,8 +2,10 @@
 PYTHON ?= python3
 CONFIG := signoff/ferla.toml
 CORNER ?= tt
+# the layout scripts need KLayout's Python module and gdstk
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all tables controls sim main test check signoff lock reference clean
+.PHONY: all tables controls sim main test check layout signoff lock reference clean
 
 all: controls test
 
@@ -36,6 +38,11 @@ check: tables
 	cmp build/frame.inc benches/frame.inc
 	cmp build/reads.inc benches/reads.inc
 	$(PYTHON) -m pytest -q tests
+
+# the drawn core and its picture
+layout:
+	$(LAYOUT_PYTHON) layout/ferla_core.py
+	$(LAYOUT_PYTHON) scripts/layout_png.py build/layout/ferla_core.gds doc/ferla_core.png
 
 # every check of the configuration
 signoff: controls

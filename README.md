@@ -70,7 +70,7 @@ closes the crowbar, which puts VCM +- X/2 on the transconductor. The ADC samples
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet) and was made by one whole
+Every figure below is from the schematic and was made by one whole
 `.ci/run` of commit 48004bb in a clean clone with an empty HOME (926 s on 8 cores, 48 unit tests
 passed), whose `signoff run signoff/ferla.toml` ended in SIGNOFF OPEN. Every row that failed or
 could not be measured is listed in `signoff/pending`.
@@ -99,6 +99,47 @@ holds added. The transfer plot at tt, `doc/transfer_tt.png`, was made from a `si
 of the transfer bench at commit 6069b36, with the same cells. In the whole run above the
 transfer bench took about 15 minutes a corner, three corners side by side.
 
+## Layout
+
+The core, ferla_core (the X, X0 and Iref transconductors, the npn quad with its cascode and
+clamps, RL and CF), is drawn by `layout/ferla_core.py` from the schematic itself. The script reads
+every device and its m from `cells/ferla_core.spice` and places it through small tables of matched
+groups, so a change of unit counts needs no change to the script. Each distinct size is generated
+once from the kit's KLayout PCells (sg13_hv_nmos, sg13_hv_pmos, rppd, cap_cmim) and referenced,
+and the npn13G2 cell is taken from the kit's primitive library.
+
+The rows are stacked from the bottom as follows:
+
+| rows | content |
+|---|---|
+| resistor array | 102 rppd units (R, RZH and RZL of each transconductor, RL) interleaved so that every string is spread evenly along the row, two dummies on VSS at each end |
+| CF | the feedback MIM, beside the array and the quad because sum and out join them |
+| npn quad | 4 rows of 24 npn13G2, point-symmetric about the array centre so that Q1 to Q4 share one centroid, inside a ring of dummies with every terminal on VSS |
+| divider MOS | cascode, its gate bias and the power-down clamps |
+| transconductors | X, then X0, then Iref, each in rows of its own |
+| MIM | the three 4 pF midpoint caps and the six compensation caps |
+
+Every MOS with m is drawn as m units. Input pairs, OTA mirrors, the output mirrors, the shunt
+copies and the local sinks are common-centroid groups, and a single pair device is drawn as two
+parallel halves in ABBA order. A device wider than 8 um is drawn as parallel units of at most
+8 um. Every group has a shorted dummy at each end and its own substrate or well tap.
+
+Each row has a routing channel above it with one Metal2 track for each net, reached by Metal3
+stubs from the terminals. A net in more than one channel joins on a Metal4 trunk placed near its
+terminals. VDD and VSS run on 1 um tracks to Metal3 rails at the left edge. Every port is
+labelled in the top cell, on its trunk or track.
+
+| check | command | result |
+|---|---|---|
+| DRC (kit deck) | `signoff run signoff/ferla_core.toml --only drc` | 0 errors |
+| LVS (Magic and netgen) | `signoff extract signoff/ferla_core.toml ferla_core` | circuits match uniquely |
+| area | | 413 x 457 um, 0.189 mm2 |
+| wiring capacitance | | 9.1 pF in all, of which VSS 3.8 pF; ix, ix0 and iref 0.35 pF each, sum 0.22 pF |
+| core_transfer, extracted | `signoff run signoff/ferla_core.toml` | 0.450, 0.496, 0.518 % FS at tt, ss_cold, ff_hot (schematic 0.408, 0.452, 0.468) |
+
+`make layout` writes `build/layout/ferla_core.gds` and the picture `doc/ferla_core.png`. It needs
+KLayout's Python module and gdstk, so run it with the Python that has both (`PYTHON_EXE`).
+
 ## Using it
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, Python 3 with numpy, scipy, matplotlib
@@ -107,8 +148,9 @@ contain. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `S
 that everything that failed is on the pending list, `signoff/pending`.
 
     make main      # the chain and the transfer sweep at tt, and the plot doc/transfer_tt.png
+    make layout    # the drawn core, build/layout/ferla_core.gds, and doc/ferla_core.png
     make check     # the tests that .ci/run calls: tables, generated control files, unit tests
-    bash .ci/run   # what CI runs: installs, make check, then signoff run on each configuration
+    bash .ci/run   # what CI runs: installs, make check, make layout, then signoff run on each configuration
 
 
 `make sim BENCH=NAME CORNER=tt` runs one bench at one corner, and `make tables` writes the gm/ID,
@@ -121,7 +163,8 @@ ft, VBE and beta tables that the devices were sized from into `build/tables/`.
 | cells/ | one subcircuit a block, and ferla_column.spice |
 | benches/ | the ngspice decks that signoff runs, and their shared parts |
 | ferla/ | the figures computed from the decks' results (`python3 -m ferla.post BENCH`) |
-| scripts/ | sizing tables, frame controls, transfer plot |
+| layout/ | the script that draws ferla_core |
+| scripts/ | sizing tables, frame controls, transfer plot, layout picture |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | design review, design failures, plots |
 | tests/ | unit tests of the measurement code, with their cases |
