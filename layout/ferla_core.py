@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 # FERLA core layout
+import argparse
 import math
 import os
 import re
@@ -23,9 +24,10 @@ TEXT = {M2: (10, 25), M3: (30, 25), M4: (50, 25)}
 PIN = {M2: (10, 2), M3: (30, 2), M4: (50, 2)}
 
 # Unit tables
-# Each group is placed as one stretch of a row. "cc" groups are mirrored about their centre
-# so that every member has its centroid there; "split" draws an m=1 device as that many
-# parallel units of a fraction of its width, so that a single pair can be common-centroid.
+# Each group is placed as one stretch of a row. "cc" groups are mirrored about their centre,
+# so that every member has its centroid there, and get a shorted dummy at each end. "split"
+# draws an m=1 device as that many parallel units of a fraction of its width, so that a
+# single pair can be common-centroid.
 GM_GROUPS = [
     dict(stems="MNT MNMT", cc=True),
     dict(stems="MNA MNB", cc=True, split=2),
@@ -62,8 +64,9 @@ ROW_WIDTH = 420.0
 FINGER_WIDTH = 8.0
 RESISTOR_DUMMIES = 2
 GROUP_GAP = 4.0
+TAP_SLOT = 1.0
 UNIT_GAP = 0.8
-TRACK_PITCH = 0.6
+TRACK_PITCH = 1.0
 TRACK_WIDTH = 0.26
 POWER_WIDTH = 1.0
 POWER_NETS = ("vdd", "vss")
@@ -82,8 +85,8 @@ def centred(cell, layer, x, y, width, height):
 
 
 # Schematic
-def read_schematic():
-    text = open(SCHEMATIC).read().replace("\n+", " ")
+def read_schematic(path):
+    text = open(path).read().replace("\n+", " ")
     ports, devices = [], {}
     for line in text.splitlines():
         words = line.split()
@@ -195,11 +198,17 @@ def resistor_unit(kit, bottom, top):
 
 
 def npn_unit(collector, base, emitter):
+    # Carry base and collector out to the cell's sides on Metal2 before they rise, so
+    # that their stubs do not run beside the emitter's (sum and iref on Q4).
     def extra(cell, x, y):
-        via_stack(cell, x - 0.6, y - 1.14, m1=None, m2=(0.6, 0.26))
-        via_stack(cell, x + 0.6, y + 1.13, m1=None, m2=(0.6, 0.26))
+        rect(cell, M2, x - 2.65, y - 1.27, x - 0.3, y - 1.01)
+        centred(cell, V1, x - 0.6, y - 1.14, 0.19, 0.19)
+        centred(cell, V2, x - 2.5, y - 1.14, 0.19, 0.19)
+        rect(cell, M2, x + 0.3, y + 1.0, x + 2.65, y + 1.26)
+        centred(cell, V1, x + 0.6, y + 1.13, 0.19, 0.19)
+        centred(cell, V2, x + 2.5, y + 1.13, 0.19, 0.19)
         centred(cell, V2, x, y, 0.19, 0.19)
-    terminals = [(base, -0.6, -1.14), (emitter, 0.0, 0.0), (collector, 0.6, 1.13)]
+    terminals = [(base, -2.5, -1.14), (emitter, 0.0, 0.0), (collector, 2.5, 1.13)]
     return Unit("npn13G2", 6.7, 7.2, terminals, extra, "npn")
 
 
@@ -267,7 +276,7 @@ def mos_group(kit, devices, stems, suffix, cc=False, split=1):
         units.append(mos_unit(kit, kind, w, l, device["nets"]))
     rail = "vdd" if kind == "p" else "vss"
     dummy_rail = bulk.pop() if kind == "p" else rail
-    for end in (0, -1):
+    for end in (0, -1) if cc else ():
         w = units[end].height - 0.9
         l = units[end].width - 0.68
         dummy = mos_unit(kit, kind, w, l, [dummy_rail] * 3)
@@ -332,7 +341,10 @@ def quad_rows(devices):
     grid = {}
     for r in range(rows // 2):
         for c in range(columns):
-            q = QUAD["devices"][(r + c) % 4]
+            # Shift each row by one where the columns repeat the cycle exactly,
+            # so that no column holds a single device
+            shift = r if columns % 4 == 0 else 0
+            q = QUAD["devices"][(r * columns + c + shift) % 4]
             grid[(r, c)] = q
             grid[(rows - 1 - r, columns - 1 - c)] = q
     placed = []
@@ -381,9 +393,6 @@ def unit_pitch(unit):
     return unit.width + {"mos": UNIT_GAP, "res": 1.0, "npn": 0.4, "cap": 7.0}[unit.kind]
 
 
-TAP_SLOT = 1.0
-
-
 def group_width(group):
     return TAP_SLOT + sum(unit_pitch(u) for u in group["units"])
 
@@ -395,7 +404,7 @@ class Floorplan:
         self.channels = []
         self.y = 0.0
 
-    def place_row(self, groups, bottoms=False):
+    def place_row(self, groups):
         stubs = []
         below = []
         height = max(u.height for g in groups for u in g["units"])
@@ -414,7 +423,7 @@ class Floorplan:
                     unit.extra(self.top, ux, uy)
                 for net, dx, dy in unit.terminals:
                     stubs.append((net, snap(ux + dx), snap(uy + dy)))
-                if bottoms:
+                if "bottoms" in group:
                     net, dx, dy = group["bottoms"][index]
                     below.append((net, snap(ux + dx), snap(uy + dy)))
                 x += unit_pitch(unit)
@@ -424,7 +433,7 @@ class Floorplan:
             self.well(group, x0, x1, base, height)
             x += GROUP_GAP
         top = base + height + 0.5
-        if bottoms:
+        if below:
             self.channels.append(dict(stubs=below, side="below", row_bottom=base - 0.6))
         self.channels.append(dict(stubs=stubs, side="above", row_top=top))
         return base, top
@@ -511,43 +520,50 @@ def place_trunks(channels, users):
 
 
 def main():
-    ports, devices = read_schematic()
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--schematic", default=SCHEMATIC)
+    parser.add_argument("--out", default=OUTPUT)
+    args = parser.parse_args()
+    ports, devices = read_schematic(args.schematic)
     library = gdstk.Library("ferla_core")
     top = gdstk.Cell("ferla_core")
     kit = Kit(library)
 
     # Build the groups
     array = resistor_array(kit, devices)
-    mos = []
+    mos = {}
     for suffix in TRANSCONDUCTORS:
-        mos.append(transconductor_groups(kit, devices, suffix, GM_GROUPS))
+        mos[suffix] = transconductor_groups(kit, devices, suffix, GM_GROUPS)
     divider = transconductor_groups(kit, devices, "d", DIVIDER_GROUPS)
     quad = quad_rows(devices)
-    caps = cap_row(kit, devices, TRANSCONDUCTORS)
+    low_caps = cap_row(kit, devices, ["x0", "x"])
+    high_caps = cap_row(kit, devices, ["r"])
     feedback = cap_row(kit, devices, ["d"])
     missing = [n for n, d in devices.items() if not d.get("placed")]
     if missing:
         raise SystemExit(f"devices with no place in the tables: {' '.join(missing)}")
 
     # Generate the kit cells
-    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-    kit.build(OUTPUT.replace(".gds", "_pcells.gds"))
-    for group in [array] + [g for gs in mos for g in gs] + divider + [g for r in quad for g in r] + caps + feedback:
+    os.makedirs(os.path.dirname(os.path.abspath(args.out)), exist_ok=True)
+    kit.build(args.out.replace(".gds", "_pcells.gds"))
+    every = [array] + [g for gs in mos.values() for g in gs] + divider + [g for r in quad for g in r]
+    for group in every + low_caps + high_caps + feedback:
         for unit in group["units"]:
             if isinstance(unit.cell, str):
                 unit.cell = kit.npn if unit.cell == "npn13G2" else kit.cells[unit.cell]
 
-    # Stack RL, CF and the quad together, because sum and out join them
-    rows = [[array], feedback] + quad + pack(divider, ROW_WIDTH)
-    for groups in mos:
-        rows += pack(groups, ROW_WIDTH)
-    rows.append(caps)
+    # Stack the rows with the resistor array in the middle, next to X and Iref, and
+    # each transconductor's MIMs beside its rows, because the loops' own nodes run
+    # between them and every added femtofarad on rh and rl costs phase margin.
+    rows = [low_caps] + pack(mos["x0"], ROW_WIDTH) + pack(mos["x"], ROW_WIDTH)
+    rows += [[array] + feedback] + quad + pack(divider, ROW_WIDTH)
+    rows += pack(mos["r"], ROW_WIDTH) + [high_caps]
 
     # Place once to find what each channel carries
     staging = gdstk.Cell("staging")
     plan = Floorplan(staging)
-    for index, groups in enumerate(rows):
-        plan.place_row(groups, bottoms=(index == 0))
+    for groups in rows:
+        plan.place_row(groups)
     channels = plan.channels
     users = defaultdict(set)
     for k, channel in enumerate(channels):
@@ -558,9 +574,10 @@ def main():
 
     # Place again with the channel heights known
     plan = Floorplan(top)
-    plan.y = channels[0]["height"]
-    for index, groups in enumerate(rows):
-        base, row_top = plan.place_row(groups, bottoms=(index == 0))
+    for groups in rows:
+        if any("bottoms" in group for group in groups):
+            plan.y += channels[len(plan.channels)]["height"]
+        base, row_top = plan.place_row(groups)
         plan.y = row_top + channels[len(plan.channels) - 1]["height"]
     for placed, sized in zip(plan.channels, channels):
         placed.update(spans=sized["spans"], tracks=sized["tracks"], power=sized["power"], height=sized["height"])
@@ -646,14 +663,14 @@ def main():
         print(f"warning: ports with no trunk: {' '.join(unlabelled)}")
 
     library.add(top)
-    library.write_gds(OUTPUT)
+    library.write_gds(args.out)
     kinds = defaultdict(int)
     for reference in top.references:
         kinds[re.sub(r"_.*", "", reference.cell.name)] += 1
     print("placed " + ", ".join(f"{n} {k}" for k, n in sorted(kinds.items())))
     box = top.bounding_box()
     width, height = box[1][0] - box[0][0], box[1][1] - box[0][1]
-    print(f"wrote {OUTPUT}: {width:.1f} x {height:.1f} um, {width * height / 1e6:.4f} mm2")
+    print(f"wrote {args.out}: {width:.1f} x {height:.1f} um, {width * height / 1e6:.4f} mm2")
 
 
 if __name__ == "__main__":
