@@ -39,7 +39,7 @@ check: tables
 	cmp build/reads.inc benches/reads.inc
 	$(PYTHON) -m pytest -q tests
 
-# the drawn core and its picture
+# the drawn core
 layout:
 	$(LAYOUT_PYTHON) layout/ferla_core.py
 
