@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/ferla.toml
 CORNER ?= tt
 
-.PHONY: all tables controls sim main test check signoff lock reference clean
+.PHONY: all tables controls sim main test check signoff lock reference breakdown clean
 
 all: controls test
 
@@ -50,3 +50,8 @@ clean:
 # convergence of the transfer figure in the time step, outside CI: make reference CORNER=tt
 reference: controls
 	$(PYTHON) scripts/reference.py --bench transfer --corner $(CORNER)
+
+# held-core output mismatch, one device group at a time, outside CI: make breakdown JOBS=3
+JOBS ?= 3
+breakdown:
+	$(PYTHON) scripts/breakdown.py --jobs $(JOBS) --record doc/mismatch_breakdown.md

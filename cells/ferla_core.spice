@@ -76,18 +76,18 @@ XMN4_x fd_x vco_x n3_x vss sg13_hv_nmos w=6u l=1u ng=1 as=2.28p ad=2.28p ps=12.7
 XMPSL_x rlx vbp vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u m=2 $ standing source, 2 units, 2 uA
 
 * fold mirror, low-end copies into na and nb
-XMPF1_x pf1_x fd_x vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u m=3 $ fold diode, 3 units
+XMPF1_x pf1_x fd_x vdd vdd sg13_hv_pmos w=2u l=8u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u m=3 $ fold diode, 3 units; L 8u halves the fold's share of the output mismatch
 XMPF2_x fd_x vcp_x pf1_x vdd sg13_hv_pmos w=6u l=1u ng=1 as=2.28p ad=2.28p ps=12.76u pd=12.76u
-XMPF3_x pf3_x fd_x vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u m=2 $ quarter of the low shunt into na
+XMPF3_x pf3_x fd_x vdd vdd sg13_hv_pmos w=2u l=8u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u m=2 $ quarter of the low shunt into na
 XMPF4_x na_x vcp_x pf3_x vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
-XMPF5_x pf5_x fd_x vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u $ eighth into nb
+XMPF5_x pf5_x fd_x vdd vdd sg13_hv_pmos w=2u l=8u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u $ eighth into nb
 XMPF6_x nb_x vcp_x pf5_x vdd sg13_hv_pmos w=2u l=1u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 
 * iout path
 XMNS1_x na_x vns_x vss vss sg13_hv_nmos w=1u l=16u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u m=3 $ removes 0.75 uA of the 1 uA standing share
 XMNDC_x na_x vco_x cd_x vss sg13_hv_nmos w=4u l=1u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u $ diode-side cascode
-XMND1_x cd_x na_x vss vss sg13_hv_nmos w=2u l=4u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u $ diode, 24 um2 of gate on na keeps the X = 16 mV read short
-XMNO_x co_x na_x vss vss sg13_hv_nmos w=2u l=4u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u m=2 $ output, twice the diode
+XMND1_x cd_x na_x vss vss sg13_hv_nmos w=2u l=8u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u m=2 $ diode, 2 units of 2u/8u: the inversion of one 2u/4u unit at 4x the area, for matching
+XMNO_x co_x na_x vss vss sg13_hv_nmos w=2u l=8u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u m=4 $ output, twice the diode; the gate on na sets the dim read's settling
 XMNOC_x ix vco_x co_x vss sg13_hv_nmos w=8u l=1u ng=1 as=3.04p ad=3.04p ps=16.76u pd=16.76u $ output cascode
 
 * keep-alive cancel
@@ -194,17 +194,17 @@ XMN3_x0 n3_x0 gn_x0 vss vss sg13_hv_nmos w=1u l=8u ng=1 as=0.38p ad=0.38p ps=2.7
 XMN4_x0 fd_x0 vco_x0 n3_x0 vss sg13_hv_nmos w=6u l=1u ng=1 as=2.28p ad=2.28p ps=12.76u pd=12.76u
 XMPSL_x0 rl0 vbp vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u m=2
 
-XMPF1_x0 pf1_x0 fd_x0 vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u m=3
+XMPF1_x0 pf1_x0 fd_x0 vdd vdd sg13_hv_pmos w=2u l=8u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u m=3
 XMPF2_x0 fd_x0 vcp_x0 pf1_x0 vdd sg13_hv_pmos w=6u l=1u ng=1 as=2.28p ad=2.28p ps=12.76u pd=12.76u
-XMPF3_x0 pf3_x0 fd_x0 vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u m=2
+XMPF3_x0 pf3_x0 fd_x0 vdd vdd sg13_hv_pmos w=2u l=8u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u m=2
 XMPF4_x0 na_x0 vcp_x0 pf3_x0 vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
-XMPF5_x0 pf5_x0 fd_x0 vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+XMPF5_x0 pf5_x0 fd_x0 vdd vdd sg13_hv_pmos w=2u l=8u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 XMPF6_x0 nb_x0 vcp_x0 pf5_x0 vdd sg13_hv_pmos w=2u l=1u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 
 XMNS1_x0 na_x0 vns_x0 vss vss sg13_hv_nmos w=1u l=16u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u m=3
 XMNDC_x0 na_x0 vco_x0 cd_x0 vss sg13_hv_nmos w=4u l=1u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
-XMND1_x0 cd_x0 na_x0 vss vss sg13_hv_nmos w=2u l=4u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
-XMNO_x0 co_x0 na_x0 vss vss sg13_hv_nmos w=2u l=4u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u m=2
+XMND1_x0 cd_x0 na_x0 vss vss sg13_hv_nmos w=2u l=8u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u m=2
+XMNO_x0 co_x0 na_x0 vss vss sg13_hv_nmos w=2u l=8u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u m=4
 XMNOC_x0 ix0 vco_x0 co_x0 vss sg13_hv_nmos w=8u l=1u ng=1 as=3.04p ad=3.04p ps=16.76u pd=16.76u
 
 XMNK_x0 kp_x0 vns_x0 vss vss sg13_hv_nmos w=1u l=16u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u m=2
@@ -249,7 +249,7 @@ XMNPD8_x0 vns_x0 enb vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.38p ad=0.38p ps=2.
 XMPPD9_x0 kp_x0 en vdd vdd sg13_hv_pmos w=1u l=2u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 XMNPD11_x0 vz_x0 enb vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 XMPPD12_x0 fd_x0 en vdd vdd sg13_hv_pmos w=1u l=2u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
-* reference transconductor, sized as the X cell; its quarter output is Iref
+* reference transconductor, sized as the X cell but for the larger Iref mirror
 
 XR1_r rhr r1_r vss rppd w=1u l=40u b=0
 XR2_r r1_r r2_r vss rppd w=1u l=40u b=0
@@ -307,17 +307,17 @@ XMN3_r n3_r gn_r vss vss sg13_hv_nmos w=1u l=8u ng=1 as=0.38p ad=0.38p ps=2.76u 
 XMN4_r fd_r vco_r n3_r vss sg13_hv_nmos w=6u l=1u ng=1 as=2.28p ad=2.28p ps=12.76u pd=12.76u
 XMPSL_r rlr vbp vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u m=2
 
-XMPF1_r pf1_r fd_r vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u m=3
+XMPF1_r pf1_r fd_r vdd vdd sg13_hv_pmos w=2u l=8u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u m=3
 XMPF2_r fd_r vcp_r pf1_r vdd sg13_hv_pmos w=6u l=1u ng=1 as=2.28p ad=2.28p ps=12.76u pd=12.76u
-XMPF3_r pf3_r fd_r vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u m=2
+XMPF3_r pf3_r fd_r vdd vdd sg13_hv_pmos w=2u l=8u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u m=2
 XMPF4_r na_r vcp_r pf3_r vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
-XMPF5_r pf5_r fd_r vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+XMPF5_r pf5_r fd_r vdd vdd sg13_hv_pmos w=2u l=8u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 XMPF6_r nb_r vcp_r pf5_r vdd sg13_hv_pmos w=2u l=1u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 
 XMNS1_r na_r vns_r vss vss sg13_hv_nmos w=1u l=16u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u m=3
 XMNDC_r na_r vco_r cd_r vss sg13_hv_nmos w=4u l=1u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
-XMND1_r cd_r na_r vss vss sg13_hv_nmos w=2u l=4u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
-XMNO_r co_r na_r vss vss sg13_hv_nmos w=2u l=4u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u m=2
+XMND1_r cd_r na_r vss vss sg13_hv_nmos w=2u l=8u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u m=2
+XMNO_r co_r na_r vss vss sg13_hv_nmos w=2u l=8u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u m=4
 XMNOC_r vss vco_r co_r vss sg13_hv_nmos w=8u l=1u ng=1 as=3.04p ad=3.04p ps=16.76u pd=16.76u
 
 XMNK_r kp_r vns_r vss vss sg13_hv_nmos w=1u l=16u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u m=2
@@ -334,8 +334,8 @@ XMPDU4_r det_r vbp du3_r vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.52p ad=1.52p ps=8.
 
 XMNS2_r nb_r vns_r vss vss sg13_hv_nmos w=1u l=16u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u m=2
 XMNDC2_r nb_r vcq_r cq2_r vss sg13_hv_nmos w=16u l=1u ng=1 as=6.08p ad=6.08p ps=32.76u pd=32.76u
-XMND2_r cq2_r nb_r vss vss sg13_hv_nmos w=8u l=8u ng=1 as=3.04p ad=3.04p ps=16.76u pd=16.76u m=4
-XMNQA_r cq_r nb_r vss vss sg13_hv_nmos w=8u l=8u ng=1 as=3.04p ad=3.04p ps=16.76u pd=16.76u m=4
+XMND2_r cq2_r nb_r vss vss sg13_hv_nmos w=16u l=16u ng=1 as=6.08p ad=6.08p ps=32.76u pd=32.76u m=4 $ diode, 4 x 256 um2, since Iref's error scales the output; nb is static
+XMNQA_r cq_r nb_r vss vss sg13_hv_nmos w=16u l=16u ng=1 as=6.08p ad=6.08p ps=32.76u pd=32.76u m=4 $ output, same inversion as the X cell's 8u/8u, VDS 0.2 V
 XMNQCAS_r iref vcq_r cq_r vss sg13_hv_nmos w=16u l=1u ng=1 as=6.08p ad=6.08p ps=32.76u pd=32.76u
 
 XMPBN_r vns_r vbp vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
@@ -367,112 +367,274 @@ XMPPD12_r fd_r en vdd vdd sg13_hv_pmos w=1u l=2u ng=1 as=0.38p ad=0.38p ps=2.76u
 * Every npn13G2 sets selft=0. Self-heating at a few uA is far below 0.1 K,
 * and the thermal node stalls ngspice at zero current and at -40 C.
 
-* 24 Nx=1 units per device: VBE sigma 2.5 mV per unit in hbt_typ_mismatch,
-* and more units slow the log tail of ix when Ix falls to zero
+* 64 Nx=1 units per device. The kit draws each unit's area with 10% sigma
+* whatever its Nx, so only the unit count averages: 0.50% FS of output sigma
+* at 64 units against 0.85% at 24. More units slow the log tail of ix when Ix
+* falls to zero and load the summing node, which CF pays for.
 
 * Q1 diode, Ix side
-Xq1_01_d vtop vtop ix vss npn13G2 Nx=1 selft=0
-Xq1_02_d vtop vtop ix vss npn13G2 Nx=1 selft=0
-Xq1_03_d vtop vtop ix vss npn13G2 Nx=1 selft=0
-Xq1_04_d vtop vtop ix vss npn13G2 Nx=1 selft=0
-Xq1_05_d vtop vtop ix vss npn13G2 Nx=1 selft=0
-Xq1_06_d vtop vtop ix vss npn13G2 Nx=1 selft=0
-Xq1_07_d vtop vtop ix vss npn13G2 Nx=1 selft=0
-Xq1_08_d vtop vtop ix vss npn13G2 Nx=1 selft=0
-Xq1_09_d vtop vtop ix vss npn13G2 Nx=1 selft=0
-Xq1_10_d vtop vtop ix vss npn13G2 Nx=1 selft=0
-Xq1_11_d vtop vtop ix vss npn13G2 Nx=1 selft=0
-Xq1_12_d vtop vtop ix vss npn13G2 Nx=1 selft=0
-Xq1_13_d vtop vtop ix vss npn13G2 Nx=1 selft=0
-Xq1_14_d vtop vtop ix vss npn13G2 Nx=1 selft=0
-Xq1_15_d vtop vtop ix vss npn13G2 Nx=1 selft=0
-Xq1_16_d vtop vtop ix vss npn13G2 Nx=1 selft=0
-Xq1_17_d vtop vtop ix vss npn13G2 Nx=1 selft=0
-Xq1_18_d vtop vtop ix vss npn13G2 Nx=1 selft=0
-Xq1_19_d vtop vtop ix vss npn13G2 Nx=1 selft=0
-Xq1_20_d vtop vtop ix vss npn13G2 Nx=1 selft=0
-Xq1_21_d vtop vtop ix vss npn13G2 Nx=1 selft=0
-Xq1_22_d vtop vtop ix vss npn13G2 Nx=1 selft=0
-Xq1_23_d vtop vtop ix vss npn13G2 Nx=1 selft=0
-Xq1_24_d vtop vtop ix vss npn13G2 Nx=1 selft=0
+Xq1_001_d vtop vtop ix vss npn13G2 Nx=1 selft=0
+Xq1_002_d vtop vtop ix vss npn13G2 Nx=1 selft=0
+Xq1_003_d vtop vtop ix vss npn13G2 Nx=1 selft=0
+Xq1_004_d vtop vtop ix vss npn13G2 Nx=1 selft=0
+Xq1_005_d vtop vtop ix vss npn13G2 Nx=1 selft=0
+Xq1_006_d vtop vtop ix vss npn13G2 Nx=1 selft=0
+Xq1_007_d vtop vtop ix vss npn13G2 Nx=1 selft=0
+Xq1_008_d vtop vtop ix vss npn13G2 Nx=1 selft=0
+Xq1_009_d vtop vtop ix vss npn13G2 Nx=1 selft=0
+Xq1_010_d vtop vtop ix vss npn13G2 Nx=1 selft=0
+Xq1_011_d vtop vtop ix vss npn13G2 Nx=1 selft=0
+Xq1_012_d vtop vtop ix vss npn13G2 Nx=1 selft=0
+Xq1_013_d vtop vtop ix vss npn13G2 Nx=1 selft=0
+Xq1_014_d vtop vtop ix vss npn13G2 Nx=1 selft=0
+Xq1_015_d vtop vtop ix vss npn13G2 Nx=1 selft=0
+Xq1_016_d vtop vtop ix vss npn13G2 Nx=1 selft=0
+Xq1_017_d vtop vtop ix vss npn13G2 Nx=1 selft=0
+Xq1_018_d vtop vtop ix vss npn13G2 Nx=1 selft=0
+Xq1_019_d vtop vtop ix vss npn13G2 Nx=1 selft=0
+Xq1_020_d vtop vtop ix vss npn13G2 Nx=1 selft=0
+Xq1_021_d vtop vtop ix vss npn13G2 Nx=1 selft=0
+Xq1_022_d vtop vtop ix vss npn13G2 Nx=1 selft=0
+Xq1_023_d vtop vtop ix vss npn13G2 Nx=1 selft=0
+Xq1_024_d vtop vtop ix vss npn13G2 Nx=1 selft=0
+Xq1_025_d vtop vtop ix vss npn13G2 Nx=1 selft=0
+Xq1_026_d vtop vtop ix vss npn13G2 Nx=1 selft=0
+Xq1_027_d vtop vtop ix vss npn13G2 Nx=1 selft=0
+Xq1_028_d vtop vtop ix vss npn13G2 Nx=1 selft=0
+Xq1_029_d vtop vtop ix vss npn13G2 Nx=1 selft=0
+Xq1_030_d vtop vtop ix vss npn13G2 Nx=1 selft=0
+Xq1_031_d vtop vtop ix vss npn13G2 Nx=1 selft=0
+Xq1_032_d vtop vtop ix vss npn13G2 Nx=1 selft=0
+Xq1_033_d vtop vtop ix vss npn13G2 Nx=1 selft=0
+Xq1_034_d vtop vtop ix vss npn13G2 Nx=1 selft=0
+Xq1_035_d vtop vtop ix vss npn13G2 Nx=1 selft=0
+Xq1_036_d vtop vtop ix vss npn13G2 Nx=1 selft=0
+Xq1_037_d vtop vtop ix vss npn13G2 Nx=1 selft=0
+Xq1_038_d vtop vtop ix vss npn13G2 Nx=1 selft=0
+Xq1_039_d vtop vtop ix vss npn13G2 Nx=1 selft=0
+Xq1_040_d vtop vtop ix vss npn13G2 Nx=1 selft=0
+Xq1_041_d vtop vtop ix vss npn13G2 Nx=1 selft=0
+Xq1_042_d vtop vtop ix vss npn13G2 Nx=1 selft=0
+Xq1_043_d vtop vtop ix vss npn13G2 Nx=1 selft=0
+Xq1_044_d vtop vtop ix vss npn13G2 Nx=1 selft=0
+Xq1_045_d vtop vtop ix vss npn13G2 Nx=1 selft=0
+Xq1_046_d vtop vtop ix vss npn13G2 Nx=1 selft=0
+Xq1_047_d vtop vtop ix vss npn13G2 Nx=1 selft=0
+Xq1_048_d vtop vtop ix vss npn13G2 Nx=1 selft=0
+Xq1_049_d vtop vtop ix vss npn13G2 Nx=1 selft=0
+Xq1_050_d vtop vtop ix vss npn13G2 Nx=1 selft=0
+Xq1_051_d vtop vtop ix vss npn13G2 Nx=1 selft=0
+Xq1_052_d vtop vtop ix vss npn13G2 Nx=1 selft=0
+Xq1_053_d vtop vtop ix vss npn13G2 Nx=1 selft=0
+Xq1_054_d vtop vtop ix vss npn13G2 Nx=1 selft=0
+Xq1_055_d vtop vtop ix vss npn13G2 Nx=1 selft=0
+Xq1_056_d vtop vtop ix vss npn13G2 Nx=1 selft=0
+Xq1_057_d vtop vtop ix vss npn13G2 Nx=1 selft=0
+Xq1_058_d vtop vtop ix vss npn13G2 Nx=1 selft=0
+Xq1_059_d vtop vtop ix vss npn13G2 Nx=1 selft=0
+Xq1_060_d vtop vtop ix vss npn13G2 Nx=1 selft=0
+Xq1_061_d vtop vtop ix vss npn13G2 Nx=1 selft=0
+Xq1_062_d vtop vtop ix vss npn13G2 Nx=1 selft=0
+Xq1_063_d vtop vtop ix vss npn13G2 Nx=1 selft=0
+Xq1_064_d vtop vtop ix vss npn13G2 Nx=1 selft=0
 
 * Q2 diode, Ix0 side
-Xq2_01_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
-Xq2_02_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
-Xq2_03_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
-Xq2_04_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
-Xq2_05_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
-Xq2_06_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
-Xq2_07_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
-Xq2_08_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
-Xq2_09_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
-Xq2_10_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
-Xq2_11_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
-Xq2_12_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
-Xq2_13_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
-Xq2_14_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
-Xq2_15_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
-Xq2_16_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
-Xq2_17_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
-Xq2_18_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
-Xq2_19_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
-Xq2_20_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
-Xq2_21_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
-Xq2_22_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
-Xq2_23_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
-Xq2_24_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
+Xq2_001_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
+Xq2_002_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
+Xq2_003_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
+Xq2_004_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
+Xq2_005_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
+Xq2_006_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
+Xq2_007_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
+Xq2_008_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
+Xq2_009_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
+Xq2_010_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
+Xq2_011_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
+Xq2_012_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
+Xq2_013_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
+Xq2_014_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
+Xq2_015_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
+Xq2_016_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
+Xq2_017_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
+Xq2_018_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
+Xq2_019_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
+Xq2_020_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
+Xq2_021_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
+Xq2_022_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
+Xq2_023_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
+Xq2_024_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
+Xq2_025_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
+Xq2_026_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
+Xq2_027_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
+Xq2_028_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
+Xq2_029_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
+Xq2_030_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
+Xq2_031_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
+Xq2_032_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
+Xq2_033_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
+Xq2_034_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
+Xq2_035_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
+Xq2_036_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
+Xq2_037_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
+Xq2_038_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
+Xq2_039_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
+Xq2_040_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
+Xq2_041_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
+Xq2_042_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
+Xq2_043_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
+Xq2_044_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
+Xq2_045_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
+Xq2_046_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
+Xq2_047_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
+Xq2_048_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
+Xq2_049_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
+Xq2_050_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
+Xq2_051_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
+Xq2_052_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
+Xq2_053_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
+Xq2_054_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
+Xq2_055_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
+Xq2_056_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
+Xq2_057_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
+Xq2_058_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
+Xq2_059_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
+Xq2_060_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
+Xq2_061_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
+Xq2_062_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
+Xq2_063_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
+Xq2_064_d vtop vtop ix0 vss npn13G2 Nx=1 selft=0
 
 * Q3, returns to vdd
-Xq3_01_d col3_d ix iref vss npn13G2 Nx=1 selft=0
-Xq3_02_d col3_d ix iref vss npn13G2 Nx=1 selft=0
-Xq3_03_d col3_d ix iref vss npn13G2 Nx=1 selft=0
-Xq3_04_d col3_d ix iref vss npn13G2 Nx=1 selft=0
-Xq3_05_d col3_d ix iref vss npn13G2 Nx=1 selft=0
-Xq3_06_d col3_d ix iref vss npn13G2 Nx=1 selft=0
-Xq3_07_d col3_d ix iref vss npn13G2 Nx=1 selft=0
-Xq3_08_d col3_d ix iref vss npn13G2 Nx=1 selft=0
-Xq3_09_d col3_d ix iref vss npn13G2 Nx=1 selft=0
-Xq3_10_d col3_d ix iref vss npn13G2 Nx=1 selft=0
-Xq3_11_d col3_d ix iref vss npn13G2 Nx=1 selft=0
-Xq3_12_d col3_d ix iref vss npn13G2 Nx=1 selft=0
-Xq3_13_d col3_d ix iref vss npn13G2 Nx=1 selft=0
-Xq3_14_d col3_d ix iref vss npn13G2 Nx=1 selft=0
-Xq3_15_d col3_d ix iref vss npn13G2 Nx=1 selft=0
-Xq3_16_d col3_d ix iref vss npn13G2 Nx=1 selft=0
-Xq3_17_d col3_d ix iref vss npn13G2 Nx=1 selft=0
-Xq3_18_d col3_d ix iref vss npn13G2 Nx=1 selft=0
-Xq3_19_d col3_d ix iref vss npn13G2 Nx=1 selft=0
-Xq3_20_d col3_d ix iref vss npn13G2 Nx=1 selft=0
-Xq3_21_d col3_d ix iref vss npn13G2 Nx=1 selft=0
-Xq3_22_d col3_d ix iref vss npn13G2 Nx=1 selft=0
-Xq3_23_d col3_d ix iref vss npn13G2 Nx=1 selft=0
-Xq3_24_d col3_d ix iref vss npn13G2 Nx=1 selft=0
+Xq3_001_d col3_d ix iref vss npn13G2 Nx=1 selft=0
+Xq3_002_d col3_d ix iref vss npn13G2 Nx=1 selft=0
+Xq3_003_d col3_d ix iref vss npn13G2 Nx=1 selft=0
+Xq3_004_d col3_d ix iref vss npn13G2 Nx=1 selft=0
+Xq3_005_d col3_d ix iref vss npn13G2 Nx=1 selft=0
+Xq3_006_d col3_d ix iref vss npn13G2 Nx=1 selft=0
+Xq3_007_d col3_d ix iref vss npn13G2 Nx=1 selft=0
+Xq3_008_d col3_d ix iref vss npn13G2 Nx=1 selft=0
+Xq3_009_d col3_d ix iref vss npn13G2 Nx=1 selft=0
+Xq3_010_d col3_d ix iref vss npn13G2 Nx=1 selft=0
+Xq3_011_d col3_d ix iref vss npn13G2 Nx=1 selft=0
+Xq3_012_d col3_d ix iref vss npn13G2 Nx=1 selft=0
+Xq3_013_d col3_d ix iref vss npn13G2 Nx=1 selft=0
+Xq3_014_d col3_d ix iref vss npn13G2 Nx=1 selft=0
+Xq3_015_d col3_d ix iref vss npn13G2 Nx=1 selft=0
+Xq3_016_d col3_d ix iref vss npn13G2 Nx=1 selft=0
+Xq3_017_d col3_d ix iref vss npn13G2 Nx=1 selft=0
+Xq3_018_d col3_d ix iref vss npn13G2 Nx=1 selft=0
+Xq3_019_d col3_d ix iref vss npn13G2 Nx=1 selft=0
+Xq3_020_d col3_d ix iref vss npn13G2 Nx=1 selft=0
+Xq3_021_d col3_d ix iref vss npn13G2 Nx=1 selft=0
+Xq3_022_d col3_d ix iref vss npn13G2 Nx=1 selft=0
+Xq3_023_d col3_d ix iref vss npn13G2 Nx=1 selft=0
+Xq3_024_d col3_d ix iref vss npn13G2 Nx=1 selft=0
+Xq3_025_d col3_d ix iref vss npn13G2 Nx=1 selft=0
+Xq3_026_d col3_d ix iref vss npn13G2 Nx=1 selft=0
+Xq3_027_d col3_d ix iref vss npn13G2 Nx=1 selft=0
+Xq3_028_d col3_d ix iref vss npn13G2 Nx=1 selft=0
+Xq3_029_d col3_d ix iref vss npn13G2 Nx=1 selft=0
+Xq3_030_d col3_d ix iref vss npn13G2 Nx=1 selft=0
+Xq3_031_d col3_d ix iref vss npn13G2 Nx=1 selft=0
+Xq3_032_d col3_d ix iref vss npn13G2 Nx=1 selft=0
+Xq3_033_d col3_d ix iref vss npn13G2 Nx=1 selft=0
+Xq3_034_d col3_d ix iref vss npn13G2 Nx=1 selft=0
+Xq3_035_d col3_d ix iref vss npn13G2 Nx=1 selft=0
+Xq3_036_d col3_d ix iref vss npn13G2 Nx=1 selft=0
+Xq3_037_d col3_d ix iref vss npn13G2 Nx=1 selft=0
+Xq3_038_d col3_d ix iref vss npn13G2 Nx=1 selft=0
+Xq3_039_d col3_d ix iref vss npn13G2 Nx=1 selft=0
+Xq3_040_d col3_d ix iref vss npn13G2 Nx=1 selft=0
+Xq3_041_d col3_d ix iref vss npn13G2 Nx=1 selft=0
+Xq3_042_d col3_d ix iref vss npn13G2 Nx=1 selft=0
+Xq3_043_d col3_d ix iref vss npn13G2 Nx=1 selft=0
+Xq3_044_d col3_d ix iref vss npn13G2 Nx=1 selft=0
+Xq3_045_d col3_d ix iref vss npn13G2 Nx=1 selft=0
+Xq3_046_d col3_d ix iref vss npn13G2 Nx=1 selft=0
+Xq3_047_d col3_d ix iref vss npn13G2 Nx=1 selft=0
+Xq3_048_d col3_d ix iref vss npn13G2 Nx=1 selft=0
+Xq3_049_d col3_d ix iref vss npn13G2 Nx=1 selft=0
+Xq3_050_d col3_d ix iref vss npn13G2 Nx=1 selft=0
+Xq3_051_d col3_d ix iref vss npn13G2 Nx=1 selft=0
+Xq3_052_d col3_d ix iref vss npn13G2 Nx=1 selft=0
+Xq3_053_d col3_d ix iref vss npn13G2 Nx=1 selft=0
+Xq3_054_d col3_d ix iref vss npn13G2 Nx=1 selft=0
+Xq3_055_d col3_d ix iref vss npn13G2 Nx=1 selft=0
+Xq3_056_d col3_d ix iref vss npn13G2 Nx=1 selft=0
+Xq3_057_d col3_d ix iref vss npn13G2 Nx=1 selft=0
+Xq3_058_d col3_d ix iref vss npn13G2 Nx=1 selft=0
+Xq3_059_d col3_d ix iref vss npn13G2 Nx=1 selft=0
+Xq3_060_d col3_d ix iref vss npn13G2 Nx=1 selft=0
+Xq3_061_d col3_d ix iref vss npn13G2 Nx=1 selft=0
+Xq3_062_d col3_d ix iref vss npn13G2 Nx=1 selft=0
+Xq3_063_d col3_d ix iref vss npn13G2 Nx=1 selft=0
+Xq3_064_d col3_d ix iref vss npn13G2 Nx=1 selft=0
 
 * Q4, drives the summing node
-Xq4_01_d sum ix0 iref vss npn13G2 Nx=1 selft=0
-Xq4_02_d sum ix0 iref vss npn13G2 Nx=1 selft=0
-Xq4_03_d sum ix0 iref vss npn13G2 Nx=1 selft=0
-Xq4_04_d sum ix0 iref vss npn13G2 Nx=1 selft=0
-Xq4_05_d sum ix0 iref vss npn13G2 Nx=1 selft=0
-Xq4_06_d sum ix0 iref vss npn13G2 Nx=1 selft=0
-Xq4_07_d sum ix0 iref vss npn13G2 Nx=1 selft=0
-Xq4_08_d sum ix0 iref vss npn13G2 Nx=1 selft=0
-Xq4_09_d sum ix0 iref vss npn13G2 Nx=1 selft=0
-Xq4_10_d sum ix0 iref vss npn13G2 Nx=1 selft=0
-Xq4_11_d sum ix0 iref vss npn13G2 Nx=1 selft=0
-Xq4_12_d sum ix0 iref vss npn13G2 Nx=1 selft=0
-Xq4_13_d sum ix0 iref vss npn13G2 Nx=1 selft=0
-Xq4_14_d sum ix0 iref vss npn13G2 Nx=1 selft=0
-Xq4_15_d sum ix0 iref vss npn13G2 Nx=1 selft=0
-Xq4_16_d sum ix0 iref vss npn13G2 Nx=1 selft=0
-Xq4_17_d sum ix0 iref vss npn13G2 Nx=1 selft=0
-Xq4_18_d sum ix0 iref vss npn13G2 Nx=1 selft=0
-Xq4_19_d sum ix0 iref vss npn13G2 Nx=1 selft=0
-Xq4_20_d sum ix0 iref vss npn13G2 Nx=1 selft=0
-Xq4_21_d sum ix0 iref vss npn13G2 Nx=1 selft=0
-Xq4_22_d sum ix0 iref vss npn13G2 Nx=1 selft=0
-Xq4_23_d sum ix0 iref vss npn13G2 Nx=1 selft=0
-Xq4_24_d sum ix0 iref vss npn13G2 Nx=1 selft=0
+Xq4_001_d sum ix0 iref vss npn13G2 Nx=1 selft=0
+Xq4_002_d sum ix0 iref vss npn13G2 Nx=1 selft=0
+Xq4_003_d sum ix0 iref vss npn13G2 Nx=1 selft=0
+Xq4_004_d sum ix0 iref vss npn13G2 Nx=1 selft=0
+Xq4_005_d sum ix0 iref vss npn13G2 Nx=1 selft=0
+Xq4_006_d sum ix0 iref vss npn13G2 Nx=1 selft=0
+Xq4_007_d sum ix0 iref vss npn13G2 Nx=1 selft=0
+Xq4_008_d sum ix0 iref vss npn13G2 Nx=1 selft=0
+Xq4_009_d sum ix0 iref vss npn13G2 Nx=1 selft=0
+Xq4_010_d sum ix0 iref vss npn13G2 Nx=1 selft=0
+Xq4_011_d sum ix0 iref vss npn13G2 Nx=1 selft=0
+Xq4_012_d sum ix0 iref vss npn13G2 Nx=1 selft=0
+Xq4_013_d sum ix0 iref vss npn13G2 Nx=1 selft=0
+Xq4_014_d sum ix0 iref vss npn13G2 Nx=1 selft=0
+Xq4_015_d sum ix0 iref vss npn13G2 Nx=1 selft=0
+Xq4_016_d sum ix0 iref vss npn13G2 Nx=1 selft=0
+Xq4_017_d sum ix0 iref vss npn13G2 Nx=1 selft=0
+Xq4_018_d sum ix0 iref vss npn13G2 Nx=1 selft=0
+Xq4_019_d sum ix0 iref vss npn13G2 Nx=1 selft=0
+Xq4_020_d sum ix0 iref vss npn13G2 Nx=1 selft=0
+Xq4_021_d sum ix0 iref vss npn13G2 Nx=1 selft=0
+Xq4_022_d sum ix0 iref vss npn13G2 Nx=1 selft=0
+Xq4_023_d sum ix0 iref vss npn13G2 Nx=1 selft=0
+Xq4_024_d sum ix0 iref vss npn13G2 Nx=1 selft=0
+Xq4_025_d sum ix0 iref vss npn13G2 Nx=1 selft=0
+Xq4_026_d sum ix0 iref vss npn13G2 Nx=1 selft=0
+Xq4_027_d sum ix0 iref vss npn13G2 Nx=1 selft=0
+Xq4_028_d sum ix0 iref vss npn13G2 Nx=1 selft=0
+Xq4_029_d sum ix0 iref vss npn13G2 Nx=1 selft=0
+Xq4_030_d sum ix0 iref vss npn13G2 Nx=1 selft=0
+Xq4_031_d sum ix0 iref vss npn13G2 Nx=1 selft=0
+Xq4_032_d sum ix0 iref vss npn13G2 Nx=1 selft=0
+Xq4_033_d sum ix0 iref vss npn13G2 Nx=1 selft=0
+Xq4_034_d sum ix0 iref vss npn13G2 Nx=1 selft=0
+Xq4_035_d sum ix0 iref vss npn13G2 Nx=1 selft=0
+Xq4_036_d sum ix0 iref vss npn13G2 Nx=1 selft=0
+Xq4_037_d sum ix0 iref vss npn13G2 Nx=1 selft=0
+Xq4_038_d sum ix0 iref vss npn13G2 Nx=1 selft=0
+Xq4_039_d sum ix0 iref vss npn13G2 Nx=1 selft=0
+Xq4_040_d sum ix0 iref vss npn13G2 Nx=1 selft=0
+Xq4_041_d sum ix0 iref vss npn13G2 Nx=1 selft=0
+Xq4_042_d sum ix0 iref vss npn13G2 Nx=1 selft=0
+Xq4_043_d sum ix0 iref vss npn13G2 Nx=1 selft=0
+Xq4_044_d sum ix0 iref vss npn13G2 Nx=1 selft=0
+Xq4_045_d sum ix0 iref vss npn13G2 Nx=1 selft=0
+Xq4_046_d sum ix0 iref vss npn13G2 Nx=1 selft=0
+Xq4_047_d sum ix0 iref vss npn13G2 Nx=1 selft=0
+Xq4_048_d sum ix0 iref vss npn13G2 Nx=1 selft=0
+Xq4_049_d sum ix0 iref vss npn13G2 Nx=1 selft=0
+Xq4_050_d sum ix0 iref vss npn13G2 Nx=1 selft=0
+Xq4_051_d sum ix0 iref vss npn13G2 Nx=1 selft=0
+Xq4_052_d sum ix0 iref vss npn13G2 Nx=1 selft=0
+Xq4_053_d sum ix0 iref vss npn13G2 Nx=1 selft=0
+Xq4_054_d sum ix0 iref vss npn13G2 Nx=1 selft=0
+Xq4_055_d sum ix0 iref vss npn13G2 Nx=1 selft=0
+Xq4_056_d sum ix0 iref vss npn13G2 Nx=1 selft=0
+Xq4_057_d sum ix0 iref vss npn13G2 Nx=1 selft=0
+Xq4_058_d sum ix0 iref vss npn13G2 Nx=1 selft=0
+Xq4_059_d sum ix0 iref vss npn13G2 Nx=1 selft=0
+Xq4_060_d sum ix0 iref vss npn13G2 Nx=1 selft=0
+Xq4_061_d sum ix0 iref vss npn13G2 Nx=1 selft=0
+Xq4_062_d sum ix0 iref vss npn13G2 Nx=1 selft=0
+Xq4_063_d sum ix0 iref vss npn13G2 Nx=1 selft=0
+Xq4_064_d sum ix0 iref vss npn13G2 Nx=1 selft=0
 
 * Q3 cascode, 0 to 2.4 uA
 XMcascode_d vdd vcas_d col3_d vss sg13_hv_nmos w=2u l=2u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
@@ -545,7 +707,9 @@ Xrl46_d rl45_d rl46_d vss rppd w=1u l=40u b=0
 Xrl47_d rl46_d rl47_d vss rppd w=1u l=40u b=0
 Xrl48_d rl47_d out vss rppd w=1u l=40u b=0
 
-* CF, 152 fF, 75 ns with RL
+* CF, 216 fF, 104 ns with RL
+* The quad's 64 collectors add about 100 fF to sum, and CF must grow with them
+* to hold the buffer's margin (55 deg at ff_hot with 152 fF, 66 deg with 216 fF).
 * The bottom plate goes to out, the low-impedance side.
-Xcf_d sum out cap_cmim w=10u l=10u
+Xcf_d sum out cap_cmim w=12u l=12u
 .ends ferla_core
