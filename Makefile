@@ -5,7 +5,7 @@ CORNER ?= tt
 # the layout scripts need KLayout's Python module and gdstk
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all tables controls sim main test check layout layout-png signoff lock reference crossings clean
+.PHONY: all tables controls sim main test check layout layout-png signoff lock reference crossings breakdown clean
 
 all: controls test
 
@@ -64,3 +64,8 @@ reference: controls
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 crossings: controls
 	$(PYTHON) scripts/crossings.py
+
+# held-core output mismatch, one device group at a time, outside CI: make breakdown JOBS=3
+JOBS ?= 3
+breakdown:
+	$(PYTHON) scripts/breakdown.py --jobs $(JOBS) --record doc/mismatch_breakdown.md
