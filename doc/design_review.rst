@@ -137,8 +137,11 @@ carries, and the last column names the bench or test that shows it.
    * - V3
      - Mismatch sigma at X = X0 = 30% was 1.72% FS on 30 seeds.
      - Misses output_mismatch
-     - Not fixed yet. See the mismatch row in ``signoff/pending`` and its design-failure
-       notes.
+     - 64 npn units a quad transistor, the transconductors' output and fold mirrors at four
+       and two times their gate area, the reference cell's Iref mirror at 16u/16u, CF at 216 fF
+       for the buffer's margin. 0.93% FS over all 30 seeds on the schematic (third recorded
+       attempt, design failure note "Output mismatch above its limit"); ``make breakdown``
+       records each device group's share in ``doc/mismatch_breakdown.md``.
      - mismatch bench, 30 seeds at tt
    * - V4
      - The VTOP replica ran 2 uA in one Nx = 1 npn, so the divider tail sat at 0.69 to
