@@ -118,7 +118,7 @@ The rows are stacked from the bottom as follows:
 | MIM | the 4 pF midpoint caps and the compensation caps of X0 and X |
 | X0, X | each transconductor in rows of its own |
 | resistor array | 102 rppd units (R, RZH and RZL of each transconductor, RL) interleaved so that every string is spread evenly along the row, two dummies on VSS at each end, and CF beside them |
-| npn quad | 4 rows of 24 npn13G2, point-symmetric about the array centre so that Q1 to Q4 share one centroid, inside a ring of dummies with every terminal on VSS |
+| npn quad | 4 rows of 64 npn13G2, point-symmetric about the array centre so that Q1 to Q4 share one centroid, inside a ring of dummies with every terminal on VSS |
 | divider MOS | cascode, its gate bias and the power-down clamps |
 | Iref | the reference transconductor |
 | MIM | the caps of the Iref transconductor |
@@ -137,32 +137,17 @@ by Metal3 stubs from the terminals. A net in more than one channel joins on a Me
 near its terminals. VDD and VSS run on 1 um tracks to Metal3 rails at the left edge. Every port is
 labelled in the top cell, on its trunk or track.
 
-| check | command | result |
-|---|---|---|
-| DRC (kit deck) | `signoff run signoff/ferla_core.toml --only drc` | 0 errors |
-| LVS (Magic and netgen) | `signoff extract signoff/ferla_core.toml ferla_core` | circuits match uniquely |
-| area | | 407 x 577 um, 0.235 mm2 |
-| wiring capacitance | | 7.2 pF in all (VSS 4.1 pF), rh and gp 100 to 120 fF each, sum 151 fF, ix and ix0 220 to 240 fF |
-| core_transfer, extracted | `signoff run signoff/ferla_core.toml` | 0.423, 0.476, 0.480 % FS at tt, ss_cold, ff_hot (schematic 0.408, 0.452, 0.468) |
+`signoff run signoff/ferla_core.toml` runs the kit's KLayout DRC deck, Magic's extraction with
+netgen's match, and the core bench on the extracted netlist; `signoff extract
+signoff/ferla_core.toml ferla_core` runs the match alone in seconds. The results table below gives
+their outcome, the area and the extracted figures. Every column bench simulates the extracted core.
+The design failure "Transconductor loops lost phase margin in the first floorplan" tells how the
+wiring on rh, gp and sum took the loops' margin and how the floorplan and the compensation won it
+back.
 
-With the extracted core in place of its schematic, the column's stability bench
-(`signoff sim` of a copy of `signoff/ferla.toml` whose ferla_core has this layout) does not yet
-meet its rows:
-
-| figure | limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| pm_gm_deg, drawn core | at least 45 deg | 44.6 | 39.0 | 46.2 |
-| pm_gm_deg, schematic | at least 45 deg | 58.5 | 48.7 | 57.1 |
-| pm_buffer_deg, drawn core | at least 60 deg | 66.7 | 76.4 | 53.3 |
-| pm_buffer_deg, schematic | at least 60 deg | 71.2 | 75.3 | 62.4 |
-
-The worst transconductor loop is the high-end loop of Iref (gm_hr), and at ss_cold also its
-low-end loop. The loops had little margin in the schematic, and the wiring on rh, gp and sum
-takes more than that. The design failure "Transconductor loops lost phase margin in
-the first floorplan" has the history.
-
-`make layout` writes `build/layout/ferla_core.gds` and the picture `doc/ferla_core.png`. It needs
-KLayout's Python module and gdstk, so run it with the Python that has both (`PYTHON_EXE`).
+`make layout` writes `build/layout/ferla_core.gds`, and `make layout-png` the picture
+`doc/ferla_core.png`. Both need KLayout's Python module and gdstk, so they run with the Python
+that has both (`PYTHON_EXE`).
 
 ## Using it
 
