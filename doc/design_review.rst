@@ -182,3 +182,16 @@ carries, and the last column names the bench or test that shows it.
        bench runs the transconductor loops only where the switch state matters to them. The
        core cell writes parallel MOS units as one instance with m.
      - CI wall time printed by ``.ci/run``; each bench's time in the README
+   * - V8
+     - Lesser points: at X = 0 and X0 = 2% the X cell left about 10 nA, which set the swing
+       bench's low end; the divider tail dipped below ground at power-down entry; wake-up
+       took up to 3.1 us at ff_hot on the held core; a comment in the bias cell cited a file
+       outside the project.
+     - None binding
+     - The residual current is left as it is, because output_swing holds with it (the swing
+       bench reads Y = 0 from the clamp, and the keep-alive current is returned at the
+       output). The tail dips to -0.31 V for about 3 ns when EN falls (vce bench at tt,
+       commit 377c652), under the 0.5 V that would forward-bias a junction. Wake-up is the
+       column's wake bench, 2.7 to 3.2 us on the schematic of the third mismatch attempt. The
+       comment was removed.
+     - swing, vce and wake benches at every corner
