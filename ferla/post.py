@@ -274,15 +274,17 @@ def chain(folder):
 
 
 def startup(folder):
-    """Lowest unit current over nominal in a window after each start; nominal is the zero-state case at the end."""
+    """Lowest unit current over nominal in a window after each start. Nominal is the
+    highest of the four starts' currents at the end, so a start that never comes up reads 0."""
     fast, slow, rise, zero, width, settled = timing(folder, "windows", 6)
-    names = [f"{case}_{side}" for case in ("fast", "slow", "en", "zero") for side in ("n", "p")]
+    cases = ("fast", "slow", "en", "zero")
+    names = [f"{case}_{side}" for case in cases for side in ("n", "p")]
     table = measure.read_table(os.path.join(folder, "startup.txt"), names)
     ratios = []
     for side in ("n", "p"):
-        nominal = measure.value_at(table["x"], table[f"zero_{side}"], settled)
+        nominal = max(measure.value_at(table["x"], table[f"{case}_{side}"], settled) for case in cases)
         if nominal <= 0:
-            raise measure.MeasureError(f"no {side} bias current at the end of the run")
+            raise measure.MeasureError(f"no start gave {side} bias current at the end of the run")
         for case, start in (("fast", fast), ("slow", slow), ("en", rise), ("zero", zero)):
             low = measure.window_min(table["x"], table[f"{case}_{side}"], start, start + width)
             ratios.append(low / nominal)

@@ -261,7 +261,7 @@ def test_noise_adds_ktc_to_the_integrated_density(tmp_path):
     assert post.noise(str(tmp_path))["vn_mvrms"] == pytest.approx(math.hypot(electronic, sampled) * 1e3, rel=1e-3)
 
 
-def test_startup_normalises_to_the_settled_zero_state(tmp_path):
+def test_startup_normalises_to_the_settled_current(tmp_path):
     log(tmp_path, "windows 5e-6 20e-6 3e-6 1e-6 2e-6 30e-6")
     t = np.linspace(0, 31e-6, 3101)
     flat = np.full(t.size, 1e-6)
@@ -269,6 +269,24 @@ def test_startup_normalises_to_the_settled_zero_state(tmp_path):
     dipped[(t > 21e-6) & (t < 21.5e-6)] = 0.8e-6
     write(tmp_path, "startup.txt", [t, flat, flat, dipped, flat, flat, flat, flat, flat])
     assert post.startup(str(tmp_path))["bias_ratio_min"] == pytest.approx(0.8, abs=1e-6)
+
+
+def test_startup_reads_zero_for_a_start_that_never_comes_up(tmp_path):
+    log(tmp_path, "windows 5e-6 20e-6 3e-6 1e-6 2e-6 30e-6")
+    t = np.linspace(0, 31e-6, 3101)
+    flat = np.full(t.size, 1e-6)
+    dead = np.zeros(t.size)
+    write(tmp_path, "startup.txt", [t, dead, dead, flat, flat, flat, flat, dead, dead])
+    assert post.startup(str(tmp_path))["bias_ratio_min"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_startup_fails_when_no_start_comes_up(tmp_path):
+    log(tmp_path, "windows 5e-6 20e-6 3e-6 1e-6 2e-6 30e-6")
+    t = np.linspace(0, 31e-6, 3101)
+    dead = np.zeros(t.size)
+    write(tmp_path, "startup.txt", [t] + [dead] * 8)
+    with pytest.raises(measure.MeasureError):
+        post.startup(str(tmp_path))
 
 
 def test_main_fails_on_a_folder_without_results(tmp_path, capsys):

@@ -140,10 +140,13 @@ labelled in the top cell, on its trunk or track.
 `signoff run signoff/ferla_core.toml` runs the kit's KLayout DRC deck, Magic's extraction with
 netgen's match, and the core bench on the extracted netlist; `signoff extract
 signoff/ferla_core.toml ferla_core` runs the match alone in seconds. The results table below gives
-their outcome, the area and the extracted figures. Every column bench simulates the extracted core.
-The design failure "Transconductor loops lost phase margin in the first floorplan" tells how the
-wiring on rh, gp and sum took the loops' margin and how the floorplan and the compensation won it
-back.
+their outcome, the area and the extracted figures. The design failure "Transconductor loops lost
+phase margin in the first floorplan" tells how the wiring on rh, gp and sum took the loops' margin.
+The floorplan and larger compensation caps won it back: with the extracted core in a copy of the
+column's configuration, the stability bench gave 53.8, 46.2 and 51.2 deg for the transconductor
+loops at tt, ss_cold and ff_hot, and 64.7 deg for the output amplifier at ff_hot. The column's
+own benches still simulate the schematic core, because the extracted core draws every MOS unit
+as its own device and makes the whole sign-off run longer than its 30 minutes (`signoff/pending`).
 
 `make layout` writes `build/layout/ferla_core.gds`, and `make layout-png` the picture
 `doc/ferla_core.png`. Both need KLayout's Python module and gdstk, so they run with the Python
