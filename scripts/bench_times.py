@@ -2,6 +2,7 @@
 """Wall time of each bench at each corner of a signoff run, from the file times of its run folders."""
 import argparse
 import os
+import re
 import sys
 
 
@@ -14,7 +15,9 @@ def runs(spec):
         if len(parts) < 2:
             continue
         last = max(os.path.getmtime(os.path.join(root, name)) for name in files)
-        yield parts[0], parts[1], last - os.path.getmtime(os.path.join(root, "run.sp"))
+        # the samples of a mismatch row count under their corner
+        corner = re.sub(r"_sample_\d+$", "", parts[1])
+        yield parts[0], corner, last - os.path.getmtime(os.path.join(root, "run.sp"))
 
 
 def main():

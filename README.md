@@ -73,84 +73,61 @@ puts VCM +- X/2 and VCM +- X0/2 on the transconductors. The ADC samples OUT 1 us
 
 ## Results
 
-Every figure below is from the schematic and was made by one whole
-`.ci/run` of commit 48004bb in a clean clone with an empty HOME (926 s on 8 cores, 48 unit tests
-passed), whose `signoff run signoff/ferla.toml` ended in SIGNOFF OPEN. Every row that failed or
-could not be measured is listed in `signoff/pending`.
+The figures below were made by one whole `.ci/run` of commit 6766c1c in a clean clone with an
+empty HOME (1417 s on 8 cores, 60 unit tests passed). Its `signoff run signoff/ferla_core.toml`
+ended in SIGNOFF PASS. Its `signoff run signoff/ferla.toml` left only the model and logic rows
+open, but failed its planted start-up fault, whose ss_cold run could not be measured; the start-up
+figure was then made to read 0 for a start that never comes up (commit 972a29f), and the fault is
+caught at tt and ss_cold. Every column figure is from the schematic, because the column benches
+still simulate the schematic core (see Layout). The core_transfer row is from the extracted core.
+Margin is the distance to the limit at the worst corner, as a share of the limit.
 
-| row | limit | tt | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|
-| function_typical: chain, four reads from the photocurrents, one dim | at most 3 % FS | 1.01 | | | met |
-| function_corners | at most 3 % FS | 1.01 | 1.08 | 1.23 | met |
-| transfer_error: X swept at X0 = 10, 30, 60 % | at most 3 % FS | 1.50 | 1.23 | 2.07 | met |
-| output_mismatch: sigma at X = X0 = 30 % (30 seeds, tt) | at most 1 % FS | 1.79 | | | missed, pending |
-| output_swing | at least 1.0 V | 1.194 | 1.197 | 1.189 | met |
-| settling to 0.5 % FS into 2 pF, after 3.2 us of hold | at most 1 us | 0.48 | 0.32 | 0.69 | met |
-| wake_up | at most 5 us | 2.02 | 2.16 | 2.12 | met |
-| active_current (tt only) | at most 260 uA | 196.3 | | | met |
-| powerdown_current (ff_hot only) | at most 200 nA | | | 20.2 | met |
-| npn_vce | at most 1.5 V | stopped | 0.89 | 1.10 | pending |
-| buffer_phase_margin (six cases) | at least 60 deg | 71.2 | 75.3 | 62.4 | met |
-| gm_phase_margin (three cases) | at least 45 deg | 58.5 | 48.7 | 57.1 | met |
-| bias_startup | at least 0.9 | 0.997 | 0.997 | 0.997 | met |
-| output_noise (stretch, tt only) | at most 1 mV rms | 1.15 | | | missed, gates nothing |
-| model_agreement | at most 1 % FS | | | | model not built, pending |
-| logic rows | | | | | sequencer not built, pending |
+| row | limit | tt | ss_cold | ff_hot | margin | status |
+|---|---|---|---|---|---|---|
+| function_typical: chain, four reads from the photocurrents, one dim | at most 3 % FS | 1.04 | | | 65 % | met |
+| function_corners | at most 3 % FS | 1.04 | 1.10 | 1.27 | 58 % | met |
+| transfer_error: X swept at X0 = 10, 30, 60 % | at most 3 % FS | 1.88 | 1.54 | 2.14 | 29 % | met |
+| output_mismatch: sigma at X = X0 = 30 % (30 seeds, tt) | at most 1 % FS | 0.93 | | | 7 % | met |
+| output_swing | at least 1.0 V | 1.192 | 1.195 | 1.189 | 19 % | met |
+| settling to 0.5 % FS into 2 pF, after 3.2 us of hold | at most 1 us | 0.70 | 0.75 | 0.93 | 7 % | met |
+| wake_up | at most 5 us | 2.70 | 3.16 | 2.62 | 37 % | met |
+| active_current (tt only) | at most 260 uA | 196.7 | | | 24 % | met |
+| powerdown_current (ff_hot only) | at most 200 nA | | | 19.4 | 90 % | met |
+| npn_vce | at most 1.5 V | 0.77 | 0.80 | 0.84 | 44 % | met |
+| buffer_phase_margin (six cases) | at least 60 deg | 71.1 | 72.8 | 67.1 | 12 % | met |
+| gm_phase_margin (three cases) | at least 45 deg | 64.0 | 51.6 | 60.0 | 15 % | met |
+| bias_startup | at least 0.9 | 0.997 | 0.997 | 0.997 | 11 % | met |
+| output_noise (stretch, tt only) | at most 1 mV rms | 0.90 | | | 10 % | met |
+| core_transfer, extracted core | at most 3 % FS | 0.42 | 0.47 | 0.47 | 84 % | met |
+| model_agreement | at most 1 % FS | | | | | model not built, pending |
+| logic rows | | | | | | sequencer not built, pending |
 
-The noise figure is an estimate: .noise of the held chain with the sampled kT/C of the 0.5 pF
-holds added. The transfer plot at tt, `doc/transfer_tt.png`, was made from a `signoff sim` run
-of the transfer bench at commit 6069b36, with the same cells. In the whole run above the
-transfer bench took about 15 minutes a corner, three corners side by side.
+The drawn core passed DRC (kit deck, 0 errors), LVS (circuits match) and extraction in the same
+run, on 473 x 587 um (0.278 mm2). Its planted layout fault (a quad unit's emitter on its collector
+net) was caught by LVS. The noise figure is an estimate: .noise of the held chain with the sampled
+kT/C of the 0.5 pF holds added. The transfer plot `doc/transfer_tt.png` was drawn from the
+transfer bench's tt run of that same CI run. The crossings are in `doc/crossings.md`, the mismatch
+breakdown in `doc/mismatch_breakdown.md`, and the step-limit convergence of the transfer bench in
+the design failure note "Transient stops after control edges".
 
-## Layout
+Each bench's wall time in that run, from its run folders (`scripts/bench_times.py`), with
+several benches side by side on 8 cores:
 
-The core, ferla_core (the X, X0 and Iref transconductors, the npn quad with its cascode and
-clamps, RL and CF), is drawn by `layout/ferla_core.py` from the schematic itself. The script reads
-every device and its m from `cells/ferla_core.spice` and places it through small tables of matched
-groups, so a change of unit counts needs no change to the script. Each distinct size is generated
-once from the kit's KLayout PCells (sg13_hv_nmos, sg13_hv_pmos, rppd, cap_cmim) and referenced,
-and the npn13G2 cell is taken from the kit's primitive library.
-
-The rows are stacked from the bottom as follows:
-
-| rows | content |
-|---|---|
-| MIM | the 4 pF midpoint caps and the compensation caps of X0 and X |
-| X0, X | each transconductor in rows of its own |
-| resistor array | 102 rppd units (R, RZH and RZL of each transconductor, RL) interleaved so that every string is spread evenly along the row, two dummies on VSS at each end, and CF beside them |
-| npn quad | 4 rows of 64 npn13G2, point-symmetric about the array centre so that Q1 to Q4 share one centroid, inside a ring of dummies with every terminal on VSS |
-| divider MOS | cascode, its gate bias and the power-down clamps |
-| Iref | the reference transconductor |
-| MIM | the caps of the Iref transconductor |
-
-The resistor array sits in the middle, next to X and one quad away from Iref, and every
-transconductor's MIMs sit beside its rows, because the loops' own nodes (rh, rl, gp, gn and the
-compensation zeros) run between them and each femtofarad there costs phase margin.
-
-Every MOS with m is drawn as m units. Input pairs, OTA mirrors, the output mirrors, the shunt
-copies and the local sinks are common-centroid groups with a shorted dummy at each end, and a
-single pair device is drawn as two parallel halves in ABBA order. A device wider than 8 um is
-drawn as parallel units of at most 8 um. Every group has its own substrate or well tap.
-
-Each row has a routing channel above it with one Metal2 track for each net at 1 um pitch, reached
-by Metal3 stubs from the terminals. A net in more than one channel joins on a Metal4 trunk placed
-near its terminals. VDD and VSS run on 1 um tracks to Metal3 rails at the left edge. Every port is
-labelled in the top cell, on its trunk or track.
-
-`signoff run signoff/ferla_core.toml` runs the kit's KLayout DRC deck, Magic's extraction with
-netgen's match, and the core bench on the extracted netlist; `signoff extract
-signoff/ferla_core.toml ferla_core` runs the match alone in seconds. The results table below gives
-their outcome, the area and the extracted figures. The design failure "Transconductor loops lost
-phase margin in the first floorplan" tells how the wiring on rh, gp and sum took the loops' margin.
-The floorplan and larger compensation caps won it back: with the extracted core in a copy of the
-column's configuration, the stability bench gave 53.8, 46.2 and 51.2 deg for the transconductor
-loops at tt, ss_cold and ff_hot, and 64.7 deg for the output amplifier at ff_hot. The column's
-own benches still simulate the schematic core, because the extracted core draws every MOS unit
-as its own device and makes the whole sign-off run longer than its 30 minutes (`signoff/pending`).
-
-`make layout` writes `build/layout/ferla_core.gds`, and `make layout-png` the picture
-`doc/ferla_core.png`. Both need KLayout's Python module and gdstk, so they run with the Python
-that has both (`PYTHON_EXE`).
+| bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| transfer | 798 s | 763 s | 749 s |
+| mismatch | 2910 s in 30 runs | | |
+| stability | 260 s | 290 s | 222 s |
+| chain | 255 s | 256 s | 248 s |
+| vce | 252 s | 264 s | 237 s |
+| settle | 216 s | 232 s | 198 s |
+| wake | 178 s | 178 s | 172 s |
+| supply | 142 s | | |
+| swing | 123 s | 130 s | 113 s |
+| startup | 20 s | 20 s | 17 s |
+| noise | 8 s | | |
+| pdown | | | 23 s |
+| core (extracted core) | 84 s | 94 s | 84 s |
 
 ## Using it
 
