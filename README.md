@@ -78,7 +78,8 @@ empty HOME (1417 s on 8 cores, 60 unit tests passed). Its `signoff run signoff/f
 ended in SIGNOFF PASS. Its `signoff run signoff/ferla.toml` left only the model and logic rows
 open, but failed its planted start-up fault, whose ss_cold run could not be measured; the start-up
 figure was then made to read 0 for a start that never comes up (commit 972a29f), and the fault is
-caught at tt and ss_cold. Every column figure is from the schematic, because the column benches
+caught at tt and ss_cold. A whole clean-clone run of 972a29f (1063 s) then ended in SIGNOFF OPEN
+for the column and SIGNOFF PASS for the core. Every column figure is from the schematic, because the column benches
 still simulate the schematic core (see Layout). The core_transfer row is from the extracted core.
 Margin is the distance to the limit at the worst corner, as a share of the limit.
 
