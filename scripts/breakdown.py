@@ -97,7 +97,7 @@ def power_up(text):
 
     Every seed starts from zero, as the column does, so that no seed depends on
     an operating-point solution of its own."""
-    text, count = re.subn(r"^(V\w+ \w+ 0) (\{[^}]*\}|[\d.]+)$", r"\1 PWL(0 0 20n \2)", text, flags=re.M)
+    text = re.sub(r"^(V\w+ \w+ 0) (\{[^}]*\}|[\d.]+)$", r"\1 PWL(0 0 20n \2)", text, flags=re.M)
     text = re.sub(r"^(Ven en_src 0) PWL\(0 0 20n (\S+)\)$", r"\1 PWL(0 0 1.2u 0 1.201u \2)", text, flags=re.M)
     return text
 
@@ -121,7 +121,7 @@ def deck(seed, pdk, cells, held):
 
 
 def run(folder, seed, pdk, cells, held):
-    """One settled transient from the operating point; returns the output in % FS above VOREF."""
+    """One transient from power-up; returns the settled output in % FS above VOREF."""
     path = os.path.join(folder, f"seed{seed}.sp")
     with open(path, "w") as handle:
         handle.write(deck(seed, pdk, os.path.abspath(cells), os.path.abspath(held)))
@@ -130,7 +130,7 @@ def run(folder, seed, pdk, cells, held):
         handle.write(result.stdout + result.stderr)
     match = re.search(r"^vout\s*=\s*(\S+)", result.stdout, re.M)
     if result.returncode != 0 or not match:
-        raise RuntimeError(f"{path}: no operating point (see {path[:-3]}.log)")
+        raise RuntimeError(f"{path}: no output measured (see {path[:-3]}.log)")
     return 100 * (float(match[1]) - VOREF) / FULL_SCALE_OUT
 
 
@@ -209,6 +209,8 @@ def main():
     if parts:
         total = math.sqrt(sum(spread ** 2 for _, spread, _ in parts))
         lines += ["", f"The root sum of squares of the group rows is {total:.2f}% FS."]
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    lines += ["", f"Run: `make breakdown` at commit {commit}."]
     with open(args.record, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     print(f"breakdown: wrote {args.record}")

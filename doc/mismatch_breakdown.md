@@ -16,3 +16,5 @@ This is the sigma of the output at X = X0 = 30% of full scale over seeds 1 to 30
 | all | every device, as the mismatch bench draws it | 1.15 | 49.86 |
 
 The root sum of squares of the group rows is 1.04% FS.
+
+Run: `make breakdown` at commit eaf1854, before the compensation caps and CF were enlarged; not rerun since.
