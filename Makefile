@@ -5,7 +5,7 @@ CORNER ?= tt
 # the layout scripts need KLayout's Python module and gdstk
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all tables controls sim main test check layout layout-png signoff lock reference crossings breakdown clean
+.PHONY: all tables controls sim main test check layout merged layout-png signoff lock reference crossings breakdown clean
 
 all: controls test
 
@@ -18,11 +18,11 @@ controls:
 	$(PYTHON) scripts/controls.py --frame benches/frame.inc --reads benches/reads.inc
 
 # one bench at one corner while designing: make sim BENCH=chain CORNER=tt
-sim: controls
+sim: controls merged
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # the main job: the chain and the transfer sweep at tt, and the transfer plot
-main: controls
+main: controls merged
 	signoff sim $(CONFIG) chain --corner tt
 	signoff sim $(CONFIG) transfer --corner tt
 	$(PYTHON) scripts/plot_transfer.py build/signoff/ferla.sim.transfer/spec/transfer/tt doc/transfer_tt.png
@@ -43,12 +43,18 @@ check: tables
 layout:
 	$(LAYOUT_PYTHON) layout/ferla_core.py
 
+# the drawn core's netlist for the column benches: Magic's extraction with its
+# parallel MOS units merged and its couplings under 3 fF between signal nets grounded
+merged: layout
+	signoff extract signoff/ferla_core.toml ferla_core
+	$(PYTHON) scripts/merge_units.py build/extracted/ferla_core.spice build/merged/ferla_core.spice --couple-floor 3f
+
 # the layout's picture in doc/, from the GDS
 layout-png: layout
 	$(LAYOUT_PYTHON) scripts/layout_png.py build/layout/ferla_core.gds doc/ferla_core.png
 
 # every check of the configuration
-signoff: controls
+signoff: controls merged
 	signoff run $(CONFIG)
 
 lock:

@@ -67,6 +67,7 @@ GROUP_GAP = 4.0
 TAP_SLOT = 1.0
 UNIT_GAP = 0.8
 TRACK_PITCH = 1.0
+QUAD_TRACK_PITCH = 2.0
 TRACK_WIDTH = 0.26
 POWER_WIDTH = 1.0
 POWER_NETS = ("vdd", "vss")
@@ -336,15 +337,17 @@ def quad_rows(devices):
     count = len(pools[QUAD["devices"][0]])
     rows = QUAD["rows"]
     columns = 4 * count // rows
-    if any(len(p) != count for p in pools.values()) or (rows // 2 * columns) % 4:
+    if any(len(p) != count for p in pools.values()) or rows % 4 or columns % 2:
         raise SystemExit(f"the quad needs four equal devices that fill {rows} rows evenly")
+    # Q1 and Q3 share the rows of ix, Q2 and Q4 those of ix0, so that each log
+    # node runs in half the channels and never beside the other. The loop takes
+    # VBE1 + VBE4 - VBE2 - VBE3, so a gradient across the rows cancels in it.
+    q1, q2, q3, q4 = QUAD["devices"]
     grid = {}
     for r in range(rows // 2):
+        pair = (q1, q3) if r % 2 == 0 else (q2, q4)
         for c in range(columns):
-            # Shift each row by one where the columns repeat the cycle exactly,
-            # so that no column holds a single device
-            shift = r if columns % 4 == 0 else 0
-            q = QUAD["devices"][(r * columns + c + shift) % 4]
+            q = pair[c % 2]
             grid[(r, c)] = q
             grid[(rows - 1 - r, columns - 1 - c)] = q
     placed = []
@@ -435,7 +438,10 @@ class Floorplan:
         top = base + height + 0.5
         if below:
             self.channels.append(dict(stubs=below, side="below", row_bottom=base - 0.6))
-        self.channels.append(dict(stubs=stubs, side="above", row_top=top))
+        # The quad's channels carry the log nodes ix and ix0, whose wiring sets the
+        # tail of a dark read, so their tracks sit twice as far apart.
+        pitch = QUAD_TRACK_PITCH if any(g["well"] == "npn" for g in groups) else TRACK_PITCH
+        self.channels.append(dict(stubs=stubs, side="above", row_top=top, pitch=pitch))
         return base, top
 
     def tap(self, group, x0, x1, base):
@@ -485,7 +491,7 @@ def assign_tracks(channels, trunk_x):
         channel["spans"] = dict(spans)
         channel["tracks"] = assignment
         channel["power"] = power
-        channel["height"] = len(tracks) * TRACK_PITCH + len(power) * (POWER_WIDTH + 0.6) + 1.0
+        channel["height"] = len(tracks) * channel.get("pitch", TRACK_PITCH) + len(power) * (POWER_WIDTH + 0.6) + 1.0
 
 
 def place_trunks(channels, users):
@@ -593,7 +599,8 @@ def main():
         y0 = channel["y0"]
         track_y = {}
         for net, index in channel["tracks"].items():
-            track_y[net] = (y0 + 0.5 + len(channel["power"]) * (POWER_WIDTH + 0.6) + index * TRACK_PITCH, TRACK_WIDTH)
+            pitch = channel.get("pitch", TRACK_PITCH)
+            track_y[net] = (y0 + 0.5 + len(channel["power"]) * (POWER_WIDTH + 0.6) + index * pitch, TRACK_WIDTH)
         for k, net in enumerate(channel["power"]):
             track_y[net] = (y0 + 0.5 + POWER_WIDTH / 2 + k * (POWER_WIDTH + 0.6), POWER_WIDTH)
         for net, (ty, tw) in track_y.items():
