@@ -2,9 +2,14 @@
 """Write the control sequences of the FERLA benches: benches/frame.inc and benches/reads.inc."""
 import argparse
 
+# the input clamp within a read ends before the crowbar; after the read it closes
+# again 20 ns after the select opens
+CLAMP_END = "380n"
+RELEASE = "400n+thold+20n"
+
 # one read of hold k, from its start tr: clamp, select, reset sample, crowbar, ADC
 READ = [
-    ("zo", "0", "380n"),
+    ("zo", "0", CLAMP_END),
     ("o", "0", "400n+thold"),
     ("zr", "150n", "330n"),
     ("r", "150n", "370n"),
@@ -73,7 +78,16 @@ def frame_windows():
         table["rst" + row].append((start, f"{start}+100n"))
         table["sel" + row].append((start, f"{start}+400n"))
         for name, begin, end in shifted(READ, start, {"o": "o" + pixel, "c": "c" + pixel}):
-            table[name].append((begin, end))
+            if name != "zo":
+                table[name].append((begin, end))
+
+    # The transconductor inputs stay clamped whenever no hold is selected, from
+    # wake-up on. Left open they drift far from VCM, the X cell's mirror shuts
+    # off, and the first read after wake-up starts from that state.
+    starts = ["ten"] + [f"tr{slot - 1}+{RELEASE}" for slot in range(1, len(PIXELS))]
+    for slot, begin in enumerate(starts):
+        table["zo"].append((begin, f"tr{slot}+{CLAMP_END}"))
+    table["zo"].append((f"tr{len(PIXELS) - 1}+{RELEASE}", "tend"))
     return table
 
 
@@ -110,6 +124,15 @@ def slotted(node, start, stop, high, low="0"):
     """A window in every read slot from tread, one slot every tslot."""
     windows = [(plus(f"tread+{slot}*tslot", start), plus(f"tread+{slot}*tslot", stop)) for slot in range(SLOTS)]
     return pwl(node, windows, high, low)
+
+
+def clamp_lines(clamp_end, select_end):
+    """The input clamp of the column-driven benches: closed from the start, and again
+    20 ns after each slot's select opens, until the next slot's clamp ends."""
+    windows = [("10n", plus("tread", clamp_end))]
+    for slot in range(1, SLOTS):
+        windows.append((plus(f"tread+{slot - 1}*tslot", f"{select_end}+20n"), plus(f"tread+{slot}*tslot", clamp_end)))
+    return pwl("zo", windows, "{vddd}")
 
 
 def frame_lines():
@@ -152,7 +175,9 @@ def reads_lines():
     for name in INPUTS:
         if name == "en":
             continue
-        if name in used:
+        if name == "zo":
+            lines += clamp_lines(used["zo"][1], used["o00"][1])
+        elif name in used:
             lines += slotted(name, *used[name], "{vddd}")
         else:
             lines.append(f"V{name} {name} 0 0")
