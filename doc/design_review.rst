@@ -195,3 +195,57 @@ carries, and the last column names the bench or test that shows it.
        column's wake bench, 2.7 to 3.2 us on the schematic of the third mismatch attempt. The
        comment was removed.
      - swing, vce and wake benches at every corner
+
+The drawn core in the column
+----------------------------
+
+Moving every column bench onto the extracted core found D1 to D5. Figures are from the extracted
+core unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - Magic's netlist of the core (572 MOS units, 4233 wiring caps) slowed the column benches
+       past the CI budget; settle at ff_hot did not finish in 30 minutes.
+     - Leaves rows unmeasured
+     - ``make merged`` merges the parallel MOS units with m, drops shorted dummies, sets
+       selft=0 on the npn units as the schematic does, and grounds couplings under 3 fF
+       between signal nets. signoff's LVS matches it to the schematic. It agrees with Magic's
+       own netlist within 0.004% FS on every point of the core bench at tt. Design failure
+       note "Column benches too slow on the extracted core".
+     - every column bench at every corner; the core bench on both netlists
+   * - D2
+     - The transconductor inputs floated from wake-up to the first read, the X cell's mirror
+       shut off, and the chain's first read was 8.6% FS low.
+     - Misses function_typical
+     - The input clamp is closed whenever no hold is selected. Design failure note "First
+       read after wake-up lost on the extracted core".
+     - chain bench, every corner
+   * - D3
+     - A read of X = 0 after X = 0.8 took 1.90 us: the keep-alive cancel lifts kz 0.72 V and
+       only the dark signal current brings it back.
+     - Misses settling
+     - The same clamp moves the step to X = 0 to the end of the previous read, 0.56 us at tt.
+       The kz excursion itself remains. Design failure note "Dark read held up by the
+       keep-alive cancel".
+     - settle bench, every corner
+   * - D4
+     - The dim read takes 1.10 us at ff_hot, over the settling limit, from the wiring on ix
+       and ix0.
+     - Misses settling
+     - Quad rows that pair Q1 with Q3 and Q2 with Q4, at 2 um track pitch, cut ix from 500
+       to 349 fF. Still open after three recorded attempts (design failure note "Dim read
+       over 1 us at ff_hot on the extracted core"), listed in ``signoff/pending``.
+     - settle bench, every corner
+   * - D5
+     - Output mismatch is 1.36% FS over 30 seeds, against 0.93% FS on the schematic core.
+     - Misses output_mismatch
+     - Not traced yet, listed in ``signoff/pending``.
+     - mismatch bench, 30 seeds at tt

@@ -127,9 +127,10 @@ def slotted(node, start, stop, high, low="0"):
 
 
 def clamp_lines(clamp_end, select_end):
-    """The input clamp of the column-driven benches: closed from the start, and again
-    20 ns after each slot's select opens, until the next slot's clamp ends."""
-    windows = [("10n", plus("tread", clamp_end))]
+    """The input clamp of the column-driven benches: closed 1.5 us before the first slot,
+    once the logic is up in every deck, and again 20 ns after each slot's select opens,
+    until the next slot's clamp ends."""
+    windows = [("tread-1.5u", plus("tread", clamp_end))]
     for slot in range(1, SLOTS):
         windows.append((plus(f"tread+{slot - 1}*tslot", f"{select_end}+20n"), plus(f"tread+{slot}*tslot", clamp_end)))
     return pwl("zo", windows, "{vddd}")
