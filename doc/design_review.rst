@@ -245,7 +245,10 @@ core unless a row says otherwise.
        over 1 us at ff_hot on the extracted core"), listed in ``signoff/pending``.
      - settle bench, every corner
    * - D5
-     - Output mismatch is 1.36% FS over 30 seeds, against 0.93% FS on the schematic core.
+     - Output mismatch is 1.36% FS over seeds 1 to 30, against 0.93% FS on the schematic
+       core. A second draw of 30 seeds gave 1.17% FS drawn and 1.04% FS on the schematic, so
+       the design sits near the limit even on the schematic (0.99% FS over 60 seeds).
      - Misses output_mismatch
-     - Not traced yet, listed in ``signoff/pending``.
+     - Not fixed yet, listed in ``signoff/pending``. It needs larger matched devices, toward
+       the aim of 0.7% FS.
      - mismatch bench, 30 seeds at tt

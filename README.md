@@ -107,9 +107,10 @@ Margin is the distance to the limit at the worst corner, as a share of the limit
 | model_agreement | at most 1 % FS | | | | | model not built, pending |
 | logic rows | | | | | | sequencer not built, pending |
 
-On the schematic core the same benches gave 0.93 % FS of mismatch sigma on the same 30 seed
-numbers (`signoff sim --schematic` at commit 61c7c26), so the extracted core's spread is its own,
-and its cause is not traced yet. The dim read (X = 2 % at X0 = 10 %) is the slowest read at every
+On the schematic core the mismatch bench gave 0.93 % FS on the same 30 seed numbers
+(`signoff sim --schematic` at commit 61c7c26). A second draw of 30 seeds (`--seed 2`) gave
+1.17 % FS on the extracted core and 1.04 % FS on the schematic, so the design sits near the
+limit on the schematic as well, and output_mismatch needs larger matched devices. The dim read (X = 2 % at X0 = 10 %) is the slowest read at every
 corner. The core bench's step from X = -5 mV, which a transconductor offset of that size would
 leave at the clamp, settles in 1.11, 1.13 and 1.15 us, and the vce bench shows the quad briefly
 leaving forward-active during the reads (highest VBC 0.46, 0.60 and 0.27 V at tt, ss_cold and
