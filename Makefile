@@ -68,8 +68,8 @@ reference: controls
 	$(PYTHON) scripts/reference.py --bench transfer --corner $(CORNER)
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
-crossings: controls
-	$(PYTHON) scripts/crossings.py
+crossings: controls merged
+	$(PYTHON) scripts/crossings.py --jobs $(JOBS)
 
 # held-core output mismatch, one device group at a time, outside CI: make breakdown JOBS=3
 JOBS ?= 3
