@@ -135,9 +135,10 @@ at every point. The settle bench at tt runs in about 3 minutes on it, where Magi
 had not finished after 20 minutes (design failure note "Column benches too slow on the extracted
 core").
 
-The crossings are in `doc/crossings.md` and the mismatch breakdown in `doc/mismatch_breakdown.md`.
-Both were run on the schematic core at earlier commits, which they name, and have not been rerun
-on the drawn core. The step-limit convergence of the transfer bench is in the design failure note
+The crossings are in `doc/crossings.md`, run with the drawn core at commit 1ee454a: every figure
+is met at the four crossings, the transconductor loops with as little as 45.9 deg at slow and
+cold with the highest supply. The mismatch breakdown in `doc/mismatch_breakdown.md` was run on
+the schematic core at an earlier commit, which it names, and has not been rerun. The step-limit convergence of the transfer bench is in the design failure note
 "Transient stops after control edges".
 
 Each bench's wall time in that run, from its run folders (`scripts/bench_times.py`), with
