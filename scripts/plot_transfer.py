@@ -20,7 +20,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="run folder holding transfer.csv")
     parser.add_argument("png")
-    parser.add_argument("--label", default="transistors, schematic, tt")
+    parser.add_argument("--label", default="transistors, core extracted, tt")
     args = parser.parse_args()
     path = os.path.join(args.run, "transfer.csv")
     if not os.path.isfile(path):

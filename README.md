@@ -85,6 +85,9 @@ extracted by Magic and merged by `make merged` (see Layout), with the other bloc
 schematics. `signoff run signoff/ferla.toml` ended in SIGNOFF OPEN: besides the model and logic
 rows, settling at ff_hot and output_mismatch are missed and listed in `signoff/pending`. Its
 planted start-up fault was caught. `signoff run signoff/ferla_core.toml` ended in SIGNOFF PASS.
+A second clean-clone run of commit 0b28ce3, which changed only documents and the crossings
+script, gave the same figures and verdicts in 1296 s. `doc/transfer_tt.png` was drawn from that
+run's transfer bench at tt, with the ideal law beside each X0.
 Margin is the distance to the limit at the worst corner, as a share of the limit.
 
 | row | limit | tt | ss_cold | ff_hot | margin | status |
