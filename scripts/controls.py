@@ -5,12 +5,13 @@ import argparse
 # the input clamp within a read ends before the crowbar; after the read it closes
 # again 20 ns after the select opens
 CLAMP_END = "380n"
-RELEASE = "400n+thold+20n"
+SELECT_END = "400n+thold"
+RELEASE = SELECT_END + "+20n"
 
 # one read of hold k, from its start tr: clamp, select, reset sample, crowbar, ADC
 READ = [
     ("zo", "0", CLAMP_END),
-    ("o", "0", "400n+thold"),
+    ("o", "0", SELECT_END),
     ("zr", "150n", "330n"),
     ("r", "150n", "370n"),
     ("c", "400n", "400n+thold"),

@@ -30,7 +30,7 @@ FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 
 
 def configuration(folder):
-    """A configuration of the column's cells and benches at the crossings, under build/."""
+    """A configuration of the column's cells and benches at the crossings, under build/, and its drawn cells."""
     with open("signoff/ferla.toml", "rb") as handle:
         ours = tomllib.load(handle)
     with open("signoff/ferla_core.toml", "rb") as handle:
@@ -58,7 +58,7 @@ def configuration(folder):
     path = os.path.join(folder, "crossings.toml")
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
-    return path
+    return path, ours.get("cell", [])
 
 
 def run(path, bench, corner):
@@ -86,9 +86,7 @@ def main():
     args = parser.parse_args()
     folder = os.path.join("build", "crossings")
     os.makedirs(folder, exist_ok=True)
-    path = configuration(folder)
-    with open("signoff/ferla.toml", "rb") as handle:
-        drawn = tomllib.load(handle).get("cell", [])
+    path, drawn = configuration(folder)
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     dirty = subprocess.run(["git", "status", "--porcelain", "cells", "benches"], capture_output=True, text=True).stdout
     jobs = [(bench, corner[0]) for bench, _, _ in BENCHES for corner in CROSSINGS]

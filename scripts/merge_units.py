@@ -33,8 +33,8 @@ def value(text):
 
 def ground_small_coupling(lines, floor):
     """Move coupling caps under floor between two signal nets onto vss at both ends."""
-    # Thousands of aF-to-fF couplings between signal nets fill the simulator's
-    # matrix and slowed the column benches tenfold. Below the floor each one
+    # With Magic's thousands of aF-to-fF couplings between signal nets in place,
+    # the settle bench did not finish in 20 minutes against 3. Below the floor each one
     # loads both of its nets to vss with its whole value, as a coupling cap to a
     # quiet net would; caps to a rail and every cap at or over the floor stay.
     rails = ("vss", "vdd", "0")
@@ -137,10 +137,12 @@ def main(argv=None):
         sys.exit(f"merge_units: {args.source} holds no MOS of the kit")
     os.makedirs(os.path.dirname(os.path.abspath(args.target)), exist_ok=True)
     with open(args.target, "w") as f:
-        f.write(f"* written by scripts/merge_units.py from {args.source}: parallel MOS units merged, shorted dummies dropped\n")
+        f.write(f"* written by scripts/merge_units.py from {args.source}: parallel MOS units merged, shorted dummies "
+                f"dropped, selft=0 on npn units, couplings under {args.couple_floor} between signal nets moved to vss\n")
         f.write("\n".join(out) + "\n")
     print(f"merge_units: {counts['mos_units']} MOS units into {counts['mos_instances']} instances, "
-          f"{counts['dummies']} shorted dummies dropped, {counts['grounded']} coupling caps "
+          f"{counts['dummies']} shorted dummies dropped, {counts['npn_units']} npn units given selft=0, "
+          f"{counts['grounded']} coupling caps "
           f"under {args.couple_floor} moved to vss -> {args.target}")
 
 
