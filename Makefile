@@ -31,12 +31,15 @@ main: controls merged
 test:
 	$(PYTHON) -m pytest -q tests
 
-# the tests that CI runs before sign-off: tables build, every control file is as generated, unit tests pass
+# the tests that CI runs before sign-off: tables build, the sequence keeps its spacing and every
+# control file is as generated, unit tests pass
 check: tables
 	mkdir -p build
-	$(PYTHON) scripts/controls.py --frame build/frame.inc --reads build/reads.inc
+	$(PYTHON) scripts/controls.py --frame build/frame.inc --reads build/reads.inc --expected build/expected
 	cmp build/frame.inc benches/frame.inc
 	cmp build/reads.inc benches/reads.inc
+	cmp build/expected/frame.hex tb/expected/frame.hex
+	cmp build/expected/expose.hex tb/expected/expose.hex
 	$(PYTHON) -m pytest -q tests
 
 # the drawn core

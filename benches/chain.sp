@@ -1,12 +1,10 @@
 FERLA chain: one frame from the photocurrents, four reads
 .include ../cells/ferla_column.spice
 .include column.inc
-.include frame.inc
 
 * Frame: reset at tpr, 100 us exposure asleep, wake 5 us before the freeze
-.param tpr=2u texp=100u tf={tpr+1u+texp} ten={tf-5u}
-.param tm={tf+460n} tr0={tf+1u} tslot=2u tr1={tr0+tslot} tr2={tr1+tslot} tr3={tr2+tslot} tend={tr3+tslot}
-.param thold=1.1u tadc=1u
+.param tpr=2u texp=100u tf={tpr+1u+texp}
+.include frame.inc
 
 * Photocurrents for drops of 0.02, 0.20, 0.40 and 0.50 V on 100 fF of photodiode and
 * 100 fF of MIM: P00 is a dim pixel, near 2% of full scale in a block whose mean is near 30%.

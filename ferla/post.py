@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from ferla import measure
+from ferla import measure, sequence
 
 VOREF = 1.2
 VFS = 1.2
@@ -35,10 +35,12 @@ def timing(folder, key, count):
     raise measure.MeasureError(f"{path}: no {key} line")
 
 
-# column-driven slot: signal samples end at SIGNAL, the read of hold 00 starts at READ
+# column-driven slot: signal samples end at SIGNAL, the read of hold 00 starts at READ,
+# the column shows its reset level at RESET, and the crowbar closes at CROWBAR
 SIGNAL = 390e-9
-READ = 420e-9
-CROWBAR = READ + 400e-9
+READ = sequence.evaluate(sequence.SLOT_READ, {}) * 1e-9
+RESET = READ + (sequence.evaluate(sequence.RESET_END, {}) - 20) * 1e-9
+CROWBAR = READ + sequence.evaluate(sequence.CROWBAR, {}) * 1e-9
 
 
 def slots(folder):
@@ -55,8 +57,8 @@ def column_reads(table, starts, tadc):
     at = lambda name, when: measure.value_at(table["x"], table[name], when)
     points = []
     for start in starts:
-        x = at("cola", start + READ + 360e-9) - at("cola", start + SIGNAL)
-        x0 = at("colavg", start + READ + 360e-9) - at("colavg", start + SIGNAL)
+        x = at("cola", start + RESET) - at("cola", start + SIGNAL)
+        x0 = at("colavg", start + RESET) - at("colavg", start + SIGNAL)
         points.append((x, x0, at("vadc", start + CROWBAR + tadc + 50e-9)))
     return points
 
