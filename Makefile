@@ -5,7 +5,7 @@ CORNER ?= tt
 # the layout scripts need KLayout's Python module and gdstk
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all tables controls sim main test check layout merged layout-png signoff lock reference crossings breakdown clean
+.PHONY: all tables controls cosim sim main test check layout merged layout-png signoff lock reference crossings breakdown clean
 
 all: controls test
 
@@ -17,12 +17,21 @@ tables:
 controls:
 	$(PYTHON) scripts/controls.py --frame benches/frame.inc --reads benches/reads.inc
 
+# the sequencer as a d_cosim model for the chain bench
+cosim: build/cosim/ferla_seq_cosim.so
+
+build/cosim/ferla_seq_cosim.so: rtl/ferla_seq.sv benches/ferla_seq_cosim.v
+	rm -rf build/cosim
+	mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen -- --top-module ferla_seq_cosim ../../benches/ferla_seq_cosim.v ../../rtl/ferla_seq.sv > vlnggen.log 2>&1
+	@test -f $@ || { cat build/cosim/vlnggen.log; echo "cosim: $@ was not built"; exit 1; }
+
 # one bench at one corner while designing: make sim BENCH=chain CORNER=tt
-sim: controls merged
+sim: controls merged cosim
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # the main job: the chain and the transfer sweep at tt, and the transfer plot
-main: controls merged
+main: controls merged cosim
 	signoff sim $(CONFIG) chain --corner tt
 	signoff sim $(CONFIG) transfer --corner tt
 	$(PYTHON) scripts/plot_transfer.py build/signoff/ferla.sim.transfer/spec/transfer/tt doc/transfer_tt.png
@@ -57,7 +66,7 @@ layout-png: layout
 	$(LAYOUT_PYTHON) scripts/layout_png.py build/layout/ferla_core.gds doc/ferla_core.png
 
 # every check of the configuration
-signoff: controls merged
+signoff: controls merged cosim
 	signoff run $(CONFIG)
 
 lock:

@@ -1,10 +1,12 @@
-FERLA chain: one frame from the photocurrents, four reads
+FERLA chain: one frame from the photocurrents, four reads, run by the sequencer
 .include ../cells/ferla_column.spice
 .include column.inc
 
-* Frame: reset at tpr, 100 us exposure asleep, wake 5 us before the freeze
-.param tpr=2u texp=100u tf={tpr+1u+texp}
-.include frame.inc
+* Frame: the sequencer is reset until 1 us, resets the pixels on the request at
+* tpr, and wakes the macro on the request at treq, 5 us before its freeze. The
+* exposure runs asleep for about 100 us.
+.param trun=0.5u trst=1u tpr=2u texp=100u treq={tpr+1u+texp-5u} tstop={treq+14.2u}
+.include seq.inc
 
 * Photocurrents for drops of 0.02, 0.20, 0.40 and 0.50 V on 100 fF of photodiode and
 * 100 fF of MIM: P00 is a dim pixel, near 2% of full scale in a block whose mean is near 30%.
@@ -14,15 +16,13 @@ Iph01 pd01 0 PWL(0 0 {tpr} 0 {tpr+1n} {0.20*cint/texp})
 Iph10 pd10 0 PWL(0 0 {tpr} 0 {tpr+1n} {0.40*cint/texp})
 Iph11 pd11 0 PWL(0 0 {tpr} 0 {tpr+1n} {0.50*cint/texp})
 
-
-.csparam tprc={tpr} tfc={tf} tr0c={tr0} tslotc={tslot} tendc={tend}
+.csparam tstopc={tstop}
 * KLU and a start from all nodes at 0 V, as at VDD = 0, help the npn13G2 converge
 .options klu
 .control
 set wr_singlescale
-save v(pd00) v(pd01) v(pd10) v(pd11) v(vadc)
-echo "timing $&tprc $&tfc $&tr0c $&tslotc"
-tran 20n $&tendc 0 20n uic
-wrdata chain.txt v(pd00) v(pd01) v(pd10) v(pd11) v(vadc)
+save v(pd00) v(pd01) v(pd10) v(pd11) v(vadc) v(rst0) v(frz) v(adc)
+tran 20n $&tstopc 0 20n uic
+wrdata chain.txt v(pd00) v(pd01) v(pd10) v(pd11) v(vadc) v(rst0) v(frz) v(adc)
 .endc
 .end

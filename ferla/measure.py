@@ -89,6 +89,18 @@ def value_at(t, v, when):
     return float(np.interp(when, t, v))
 
 
+def crossings(t, v, level, rising):
+    """Times at which v passes level, upwards if rising, else downwards, interpolated."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float) - level
+    if t.size < 2 or t.size != v.size:
+        raise MeasureError("a crossing needs matching time and value arrays")
+    before, after = v[:-1], v[1:]
+    found = (before < 0) & (after >= 0) if rising else (before >= 0) & (after < 0)
+    index = np.nonzero(found)[0]
+    return [float(t[k] + (t[k + 1] - t[k]) * before[k] / (before[k] - after[k])) for k in index]
+
+
 def settle_time(t, v, edge, end, band, hold=0.1):
     """Time from edge until v stays within band of its value at end.
 

@@ -261,17 +261,32 @@ def noise(folder):
 
 
 def chain(folder):
-    tpr, tf, tread, tslot = timing(folder, "timing", 4)
-    names = ["pd00", "pd01", "pd10", "pd11", "vadc"]
+    """Each read of the frame against the law from the photodiode drops over the exposure.
+    The times come from the controls that the sequencer drove: the pixel reset's end (the
+    first fall of rst0), the freeze (the first rise of frz) and the four ADC samples."""
+    names = ["pd00", "pd01", "pd10", "pd11", "vadc", "rst0", "frz", "adc"]
     table = measure.read_table(os.path.join(folder, "chain.txt"), names)
     at = lambda name, when: measure.value_at(table["x"], table[name], when)
+    logic = 0.5 * float(np.max(table["frz"]))
+    switch = 0.5 * float(np.max(table["adc"]))
+    resets = measure.crossings(table["x"], table["rst0"], logic, rising=False)
+    freezes = measure.crossings(table["x"], table["frz"], logic, rising=True)
+    samples = measure.crossings(table["x"], table["adc"], switch, rising=False)
+    if not resets or not freezes or freezes[0] <= resets[0]:
+        raise measure.MeasureError(f"{folder}: no pixel reset ahead of a freeze in the record")
+    if len(samples) != 4:
+        raise measure.MeasureError(f"{folder}: {len(samples)} ADC samples in the record, expected 4")
+    exposure = freezes[0] - resets[0]
+    print(f"pixel reset ends at {resets[0] * 1e6:.3f} us, freeze at {freezes[0] * 1e6:.3f} us "
+          f"({exposure * 1e6:.2f} us of exposure)")
+
     pixels = names[:4]
-    drop = np.array([at(name, tpr + 1.2e-6) - at(name, tf) for name in pixels])
+    drop = np.array([at(name, resets[0] + 0.2e-6) - at(name, freezes[0]) for name in pixels])
     mean = drop.mean()
-    vout = np.array([at("vadc", tread + slot * tslot + 1.5e-6) for slot in range(4)])
+    vout = np.array([at("vadc", when + 0.1e-6) for when in samples])
     worst, index, error = measure.transfer_error(drop, np.full(4, mean), vout, VOREF, VFS)
-    for name, value, err in zip(pixels, vout, error):
-        print(f"read {name}: Vout {value:.4f} V, error {err:+.3f} % FS")
+    for name, when, value, err in zip(pixels, samples, vout, error):
+        print(f"read {name}: sampled at {when * 1e6:.3f} us, Vout {value:.4f} V, error {err:+.3f} % FS")
     return {"error_pct_fs": worst}
 
 

@@ -229,3 +229,23 @@ def test_junction_extremes_rejects_missing_or_garbled_input():
     garbled[3] = np.nan
     with pytest.raises(measure.MeasureError):
         measure.junction_extremes(t, [(flat, garbled, flat)], 0, 1e-6)
+
+
+def test_crossings_find_rising_and_falling_edges():
+    t = np.linspace(0, 10, 1001)
+    v = np.where((t >= 2) & (t < 5), 1.2, 0.0)
+    rising = measure.crossings(t, v, 0.6, rising=True)
+    falling = measure.crossings(t, v, 0.6, rising=False)
+    assert len(rising) == 1 and rising[0] == pytest.approx(2.0, abs=0.011)
+    assert len(falling) == 1 and falling[0] == pytest.approx(5.0, abs=0.011)
+
+
+def test_crossings_interpolate_a_ramp():
+    t = np.array([0.0, 1.0, 2.0])
+    assert measure.crossings(t, np.array([0.0, 0.0, 2.0]), 0.5, rising=True) == [pytest.approx(1.25)]
+    assert measure.crossings(t, np.array([0.0, 0.0, 2.0]), 0.5, rising=False) == []
+
+
+def test_crossings_refuse_mismatched_arrays():
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0.0, 1.0], [0.0], 0.5, rising=True)

@@ -85,18 +85,47 @@ def test_mismatch_reports_the_output_in_percent(tmp_path):
     assert figures["ideal_pct_fs"] == pytest.approx(50.0, abs=1e-6)
 
 
-def test_chain_uses_the_photodiode_drops(tmp_path):
-    tpr, tf, tread, tslot = 2e-6, 103e-6, 104e-6, 2e-6
-    log(tmp_path, f"timing {tpr} {tf} {tread} {tslot}")
-    t = np.linspace(0, tread + 4 * tslot, 40001)
+def chain_run(folder, samples=4, swap_freeze=False):
+    """A frame record with the controls that the sequencer drives: pixel reset to 3.02 us,
+    freeze at 103.04 us, a read every 2 us with rst0 pulsing in the first two, and the ADC
+    switch open 1.4 us into each read."""
+    t = np.linspace(0, 112e-6, 112001)
+    reset_end, freeze, first = 3.02e-6, 103.04e-6, 104.04e-6
     drops = [0.1, 0.3, 0.55, 0.8]
     mean = np.mean(drops)
-    pds = [np.where(t < tpr + 1e-6, 3.3, 3.3 - d * np.clip((t - tpr - 1e-6) / (tf - tpr - 1e-6), 0, 1)) for d in drops]
+    pds = [np.where(t < reset_end, 3.3, 3.3 - d * np.clip((t - reset_end) / (freeze - reset_end), 0, 1))
+           for d in drops]
+    rst0 = np.where((t >= 2.02e-6) & (t < reset_end), 1.2, 0.0)
+    frz = np.where((t >= freeze) & (t < freeze + 0.94e-6), 1.2, 0.0)
+    adc = np.zeros(t.size)
     vadc = np.full(t.size, 1.2)
     for slot, d in enumerate(drops):
-        vadc[t >= tread + slot * tslot + 0.4e-6] = law_out(d, mean) + (0.012 if slot == 2 else 0.0)
-    write(tmp_path, "chain.txt", [t] + pds + [vadc])
+        start = first + slot * 2e-6
+        if slot < 2:
+            rst0 = np.where((t >= start) & (t < start + 0.1e-6), 1.2, rst0)
+        if slot < samples:
+            adc = np.where((t >= start + 0.4e-6) & (t < start + 1.4e-6), 3.3, adc)
+        vadc = np.where(t >= start + 0.4e-6, law_out(d, mean) + (0.012 if slot == 2 else 0.0), vadc)
+    if swap_freeze:
+        rst0, frz = frz, rst0
+    write(folder, "chain.txt", [t] + pds + [vadc, rst0, frz, adc])
+
+
+def test_chain_uses_the_photodiode_drops(tmp_path):
+    chain_run(tmp_path)
     assert post.chain(str(tmp_path))["error_pct_fs"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_chain_fails_without_four_samples(tmp_path):
+    chain_run(tmp_path, samples=3)
+    with pytest.raises(measure.MeasureError):
+        post.chain(str(tmp_path))
+
+
+def test_chain_fails_when_the_freeze_comes_first(tmp_path):
+    chain_run(tmp_path, swap_freeze=True)
+    with pytest.raises(measure.MeasureError):
+        post.chain(str(tmp_path))
 
 
 def test_settle_takes_the_slowest_read(tmp_path):
