@@ -5,7 +5,7 @@ CORNER ?= tt
 # the layout scripts need KLayout's Python module and gdstk
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all tables controls sim main test check layout merged layout-png signoff lock reference crossings breakdown clean
+.PHONY: all tables controls sim main test check seq layout merged layout-png signoff lock reference crossings breakdown clean
 
 all: controls test
 
@@ -38,6 +38,14 @@ check: tables
 	cmp build/frame.inc benches/frame.inc
 	cmp build/reads.inc benches/reads.inc
 	$(PYTHON) -m pytest -q tests
+
+# the sequencer: lint, synthesis and its testbench
+seq:
+	verilator --lint-only -Wall rtl/ferla_seq.sv
+	mkdir -p build
+	yosys -q -l build/ferla_seq.yosys.log -p "read_slang rtl/ferla_seq.sv; synth -top ferla_seq; tee -o build/ferla_seq.stat stat"
+	grep -E 'cells|DFF' build/ferla_seq.stat
+	bash tb/run.sh
 
 # the drawn core
 layout:
