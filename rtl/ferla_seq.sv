@@ -82,6 +82,7 @@ module ferla_seq (
     next_count = count + 1'b1;
     case (state)
       IDLE: begin
+        // Both requests in one cycle start the frame and drop the exposure start.
         next_count = '0;
         if (frame_start) next_state = READOUT;
         else if (expose_start) next_state = EXPOSE;
