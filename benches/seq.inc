@@ -22,7 +22,9 @@ Aseq [d_frame d_expose d_rst_n d_clk]
 + d_zr d_r d_zs1 d_zs0 d_s1 d_s0 d_selb d_sel1 d_sel0 d_rstb d_rst1 d_rst0 d_shr d_frz d_en] sequencer
 .model sequencer d_cosim simulation="$ROOT/build/cosim/ferla_seq_cosim.so"
 
-* outputs at the logic level through 1 kOhm, as from the sensor's logic
+* Outputs at the logic level through 1 kOhm, as from the sensor's logic, with
+* 20 fF of wiring on each input. Without that capacitance ngspice stops at the
+* first output edge (design failure note "Chain stops at the first sequencer edge").
 Aoutputs [d_en d_frz d_shr d_rst0 d_rst1 d_rstb d_sel0 d_sel1 d_selb d_s0 d_s1 d_zs0 d_zs1 d_r d_zr
 + d_c00 d_c01 d_c10 d_c11 d_o00 d_o01 d_o10 d_o11 d_zo d_sa d_zsa d_ra d_zra]
 + [en_src frz_src shr_src rst0_src rst1_src rstb_src sel0_src sel1_src selb_src s0_src s1_src zs0_src zs1_src
@@ -57,6 +59,34 @@ Rsa sa_src sa 1k
 Rzsa zsa_src zsa 1k
 Rra ra_src ra 1k
 Rzra zra_src zra 1k
+Cen en 0 20f
+Cfrz frz 0 20f
+Cshr shr 0 20f
+Crst0 rst0 0 20f
+Crst1 rst1 0 20f
+Crstb rstb 0 20f
+Csel0 sel0 0 20f
+Csel1 sel1 0 20f
+Cselb selb 0 20f
+Cs0 s0 0 20f
+Cs1 s1 0 20f
+Czs0 zs0 0 20f
+Czs1 zs1 0 20f
+Cr r 0 20f
+Czr zr 0 20f
+Cc00 c00 0 20f
+Cc01 c01 0 20f
+Cc10 c10 0 20f
+Cc11 c11 0 20f
+Co00 o00 0 20f
+Co01 o01 0 20f
+Co10 o10 0 20f
+Co11 o11 0 20f
+Czo zo 0 20f
+Csa sa 0 20f
+Czsa zsa 0 20f
+Cra ra 0 20f
+Czra zra 0 20f
 
 * ADC sampling switch, driven at the ADC's own supply
 Ainvert d_adc d_adcb invert
