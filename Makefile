@@ -53,6 +53,19 @@ merged: layout
 layout-png: layout
 	$(LAYOUT_PYTHON) scripts/layout_png.py build/layout/ferla_core.gds doc/ferla_core.png
 
+# the sequencer through the OpenROAD flow, in build/flow
+.PHONY: flow flow-png
+FLOW_GDS := build/flow/results/ihp-sg13g2/ferla_seq/base/6_final.gds
+flow:
+	bash flow/run.sh
+
+$(FLOW_GDS):
+	bash flow/run.sh
+
+# the routed sequencer's picture in doc/, from the last flow run's GDS
+flow-png: $(FLOW_GDS)
+	$(LAYOUT_PYTHON) scripts/layout_png.py $(FLOW_GDS) doc/ferla_seq.png --width 560
+
 # every check of the configuration
 signoff: controls merged
 	signoff run $(CONFIG)
