@@ -122,20 +122,20 @@ def settle_time(t, v, edge, end, band, hold=0.1):
     return float(crossing - edge)
 
 
-def phase_margin(freq, loop):
-    """Phase margin in degrees of a loop gain T(f), given as complex values.
-
-    The loop is taken as negative feedback with T = -(returned/injected), so a
-    stable loop has T near +|T| at low frequency. The margin is 180 deg plus
-    the phase of T at the first unity-gain crossing.
-    """
+def loop_phase(freq, loop):
+    """Magnitude and unwrapped phase (radians) of a loop gain T(f) that starts
+    as negative feedback, T = -(returned/injected) near +|T| at low frequency."""
     freq = np.asarray(freq, dtype=float)
     loop = np.asarray(loop, dtype=complex)
     if freq.size < 3 or freq.size != loop.size:
         raise MeasureError("loop gain needs matching frequency and gain arrays")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(loop))):
+        raise MeasureError("loop gain holds nan or inf")
+    if np.any(np.diff(freq) <= 0):
+        raise MeasureError("loop gain frequencies do not rise")
     magnitude = np.abs(loop)
-    if magnitude[0] <= 1:
-        raise MeasureError("loop gain is below unity at the lowest frequency")
+    if np.any(magnitude == 0):
+        raise MeasureError("loop gain is zero at some frequency")
 
     # Refuse a loop that does not start as negative feedback. Within 45 deg of
     # zero also means that the sweep starts below the dominant pole.
@@ -144,18 +144,48 @@ def phase_margin(freq, loop):
     if abs(start) > DC_PHASE_LIMIT:
         raise MeasureError(f"loop phase {start:.1f} deg at {freq[0]:g} Hz, not negative feedback"
                            f" (T = -returned/injected must start within {DC_PHASE_LIMIT:g} deg of 0)")
+    return magnitude, phase
 
-    # find the first unity-gain crossing
-    below = np.nonzero(magnitude <= 1)[0]
-    if below.size == 0:
-        raise MeasureError("loop gain never falls to unity")
-    k = int(below[0])
 
-    # interpolate on log scales between k-1 and k
-    m1, m2 = math.log(magnitude[k - 1]), math.log(magnitude[k])
-    share = m1 / (m1 - m2) if m1 != m2 else 1.0
-    crossing_phase = phase[k - 1] + share * (phase[k] - phase[k - 1])
-    return float(180.0 + math.degrees(crossing_phase))
+def phase_margin(freq, loop):
+    """Phase margin in degrees of a loop gain T(f), given as complex values.
+
+    The margin at a unity-gain crossing is 180 deg plus the phase of T there,
+    with the phase unwrapped from the lowest frequency. Every crossing counts,
+    falling or rising, and the worst one is returned.
+    """
+    magnitude, phase = loop_phase(freq, loop)
+    if magnitude[0] <= 1:
+        raise MeasureError("loop gain is below unity at the lowest frequency")
+
+    # Refuse a sweep that ends with the loop above unity, where a crossing
+    # may lie beyond its end.
+    if magnitude[-1] > 1:
+        raise MeasureError(f"loop gain {magnitude[-1]:.3g} at the sweep end, still above unity")
+
+    # find every unity-gain crossing, falling or rising
+    above = magnitude > 1
+    crossings = np.nonzero(above[:-1] != above[1:])[0] + 1
+
+    # interpolate each on log scales between k-1 and k
+    margins = []
+    for k in crossings:
+        m1, m2 = math.log(magnitude[k - 1]), math.log(magnitude[k])
+        share = m1 / (m1 - m2) if m1 != m2 else 1.0
+        crossing_phase = phase[k - 1] + share * (phase[k] - phase[k - 1])
+        margins.append(180.0 + math.degrees(crossing_phase))
+    return float(min(margins))
+
+
+def loop_peak(freq, loop):
+    """Highest |T| of a negative-feedback loop gain and its frequency.
+
+    A loop whose |T| stays below unity at every frequency has no phase margin
+    and cannot encircle -1, so it is judged by this peak instead.
+    """
+    magnitude, _ = loop_phase(freq, loop)
+    k = int(np.argmax(magnitude))
+    return float(magnitude[k]), float(np.asarray(freq, dtype=float)[k])
 
 
 def window(t, v, start, stop):

@@ -3,6 +3,7 @@ import math
 import os
 
 import numpy as np
+from scipy import optimize
 import pytest
 
 from ferla import measure
@@ -137,6 +138,90 @@ def test_phase_margin_needs_a_crossing():
         measure.phase_margin(freq, np.full(10, 10.0 + 0j))
     with pytest.raises(measure.MeasureError):
         measure.phase_margin(freq, np.full(10, 0.5 + 0j))
+
+
+def resonant_loop(freq):
+    """A loop that crosses unity three times: a 1 kHz pole, a lead from 3 MHz
+    and a resonance at 4 MHz with Q = 3, which lifts |T| back above unity."""
+    s = 1j * freq
+    return (1000.0 / (1 + s / 1e3) * (1 + s / 3e6) / (1 + s / 60e6)
+            / (1 + s / (3 * 4e6) + (s / 4e6) ** 2))
+
+
+def resonant_margin(freq):
+    """180 deg plus the phase of resonant_loop at freq, unwrapped from DC."""
+    resonance = math.atan2(freq / (3 * 4e6), 1 - (freq / 4e6) ** 2)
+    return 180 - math.degrees(math.atan(freq / 1e3) - math.atan(freq / 3e6)
+                              + math.atan(freq / 60e6) + resonance)
+
+
+def test_phase_margin_takes_the_worst_of_three_crossings():
+    freq = np.logspace(0, 9, 1801)
+    loop = resonant_loop(freq)
+    level = lambda f: math.log(abs(resonant_loop(np.array(f))))
+    first = optimize.brentq(level, 1e5, 2e6)
+    rising = optimize.brentq(level, 2e6, 3.5e6)
+    last = optimize.brentq(level, 4e6, 1e7)
+    margins = [resonant_margin(f) for f in (first, rising, last)]
+    # about 104, 98 and 24 deg: the first crossing alone would pass a 45 deg limit
+    assert margins[0] > 90 and margins[1] > 90 and margins[2] < 30
+    assert measure.phase_margin(freq, loop) == pytest.approx(margins[2], abs=0.5)
+
+
+def shaped_loop(margins):
+    """|T| that falls through unity at 10^2.5 Hz, rises at 10^3.5 and falls again at
+    10^5.5, with the phase held flat around each crossing at the given margins."""
+    freq = np.logspace(0, 9, 901)
+    exponent = np.log10(freq)
+    level = np.interp(exponent, [0, 2, 3, 4, 5, 6, 9], [1, 0.5, -0.5, 0.5, 0.5, -0.5, -2])
+    first, rising, last = (m - 180.0 for m in margins)
+    phase = np.interp(exponent, [0, 1, 2.4, 2.6, 3.4, 3.6, 5.4, 5.6, 9],
+                      [0, 0, first, first, rising, rising, last, last, last])
+    return freq, 10 ** level * np.exp(1j * np.radians(phase))
+
+
+@pytest.mark.parametrize("margins", [(30, 60, 80), (80, 30, 60), (60, 80, 30)])
+def test_phase_margin_finds_the_worst_crossing_wherever_it_lies(margins):
+    freq, loop = shaped_loop(margins)
+    assert measure.phase_margin(freq, loop) == pytest.approx(30.0, abs=1e-6)
+
+
+def test_phase_margin_refuses_a_sweep_that_ends_above_unity():
+    freq = np.logspace(0, 5, 501)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(freq, two_pole_loop(1000.0, 1e3, 1e6, freq))
+
+
+def test_phase_margin_refuses_nan_and_unsorted_input():
+    freq = np.logspace(0, 9, 2001)
+    loop = two_pole_loop(1000.0, 1e3, 1e6, freq)
+    broken = loop.copy()
+    broken[700] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(freq, broken)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(freq[::-1], loop[::-1])
+
+
+def test_loop_peak_of_a_resonant_loop_below_unity():
+    freq = np.logspace(0, 9, 1801)
+    s = 1j * freq
+    loop = 0.2 / (1 + s / (2 * 4e6) + (s / 4e6) ** 2)
+    peak, where = measure.loop_peak(freq, loop)
+    # Q = 2 lifts 0.2 to 0.2 Q / sqrt(1 - 1/(4 Q^2)) at 4 MHz x sqrt(1 - 1/(2 Q^2))
+    assert peak == pytest.approx(0.2 * 2 / math.sqrt(1 - 1 / 16), rel=2e-3)
+    assert where == pytest.approx(4e6 * math.sqrt(1 - 1 / 8), rel=0.02)
+
+
+def test_loop_peak_refuses_positive_feedback_and_nan():
+    freq = np.logspace(0, 9, 1801)
+    loop = 0.2 / (1 + 1j * freq / 1.6e6)
+    assert measure.loop_peak(freq, loop)[0] == pytest.approx(0.2, rel=1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.loop_peak(freq, -loop)
+    loop[10] = np.inf
+    with pytest.raises(measure.MeasureError):
+        measure.loop_peak(freq, loop)
 
 
 def test_mean_value_of_a_square_wave():
