@@ -27,7 +27,10 @@ Ren en_src en 1k
 
 * power-up and bias
 Xls en en_h en_l vddd vdd vss ferla_ls
-Xbias vbn vbp vtop en_h en_l vdd vss ferla_bias
+Xbias vbn vbp vtop fvt en_h en_l vdd vss ferla_bias
+* VTOP regulator, broken between VTOP and the error amplifier input
+Vbvt fvt vtop dc 0 ac 0
+Ibvt 0 vtop dc 0 ac 0
 
 * core with its loop breaks
 Xcore xp xn x0p x0n vrefp vrefn vcm sum out vtop voref

@@ -1,14 +1,15 @@
-FERLA stability: loop gain of the output amplifier and of the six transconductor loops
+FERLA stability: loop gain of the output amplifier, the transconductor loops and the auxiliary loops
 .include ../cells/ferla_column.spice
 .include core.inc
 .include held.inc
 
-* Each loop gets a voltage run and a current run at its break, combined by
-* Middlebrook's double injection, T = (Tv*Ti - 1)/(Tv + Ti + 2).
+* Each loop with a break gets a voltage run and a current run there, combined
+* by Middlebrook's double injection, T = (Tv*Ti - 1)/(Tv + Ti + 2).
 * X0 stays at 30% and the reference cell at full scale. The cases step X
 * through 0, 2% and full scale with the ADC switch closed onto its 2 pF, then
 * again with it open, where OUT carries only its own devices and only the
-* buffer's loop is run.
+* buffer's loop is run. Each case line gives the transconductor loops and the
+* auxiliary loops that it writes.
 .param x0h=0.3
 
 .control
@@ -30,7 +31,8 @@ foreach switch 1 0
     let percent = 100*$x
     set case = {$state}_x{$&percent}
     let loops = 6*$switch
-    echo "case $case $&loops"
+    let aux = 4*$switch
+    echo "case $case $&loops $&aux"
 
     * output amplifier, broken between its output and OUT
     alter vbo acmag = 1
@@ -64,6 +66,39 @@ foreach switch 1 0
         let ti = (1 - ix)/ix
         let loop = (tv*ti - 1)/(tv + ti + 2)
         wrdata gm_{$end}_{$case}.txt real(loop) imag(loop)
+      end
+
+      * VTOP regulator, broken between VTOP (the pass device and the quad's
+      * diodes) and the error amplifier's gate
+      alter vbvt acmag = 1
+      ac dec 20 1 1g
+      let tv = -v(vtop)/v(fvt)
+      set vplot = $curplot
+      alter vbvt acmag = 0
+      alter ibvt acmag = 1
+      ac dec 20 1 1g
+      alter ibvt acmag = 0
+      let tv = {$vplot}.tv
+      let ix = -i(vbvt)
+      let ti = (1 - ix)/ix
+      let loop = (tv*ti - 1)/(tv + ti + 2)
+      wrdata aux_vtop_{$case}.txt real(loop) imag(loop)
+
+      * Midpoint followers, from VCM to each midpoint. The follower's feedback
+      * (the gate of its diode-connected input, on the midpoint net) lies
+      * wholly inside the drawn core, which has no pin to break it at. Its
+      * output current follows VCM minus the midpoint, so the closed-loop gain
+      * H gives T = H/(1 - H) within the pair's common-mode rejection. A break
+      * at that gate in a copy of the extracted netlist gave the same |T|
+      * within 7% up to 10 MHz at tt. |T| stays under 0.26 at every corner,
+      * so these loops have no unity crossing and are judged by their peak.
+      alter vcm acmag = 1
+      ac dec 20 1 1g
+      alter vcm acmag = 0
+      foreach cell x x0 r
+        let gain = v(xcore.mid_$cell)/v(vcm)
+        let loop = gain/(1 - gain)
+        wrdata aux_mid{$cell}_{$case}.txt real(loop) imag(loop)
       end
     end
 

@@ -23,7 +23,7 @@ Xpprobe pprobe vbp vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.52p ad=1.52p ps=8.76
 * one start: supply, level-shifted EN, bias block, loads and probes
 .subckt startup_case vddd vdd en nprobe pprobe
 Xls en en_h en_l vddd vdd 0 ferla_ls
-Xbias vbn vbp vtop en_h en_l vdd 0 ferla_bias
+Xbias vbn vbp vtop vtop en_h en_l vdd 0 ferla_bias
 Xload vbn vbp vtop vdd nprobe pprobe startup_load
 .ends startup_case
 

@@ -91,7 +91,7 @@ XMH1 gate ready vdd vdd sg13_hv_pmos w=1u l=2u ng=1 as=0.38p ad=0.38p ps=2.76u p
 XMH2 vtop notready vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 .ends ferla_bias_vtop
 
-.subckt ferla_bias vbn vbp vtop en enb vdd vss
+.subckt ferla_bias vbn vbp vtop fb en enb vdd vss
 
 * beta-multiplier core with a VBE in the diode branch, 2 uA a branch
 * The resistor carries VBE plus the gate-voltage difference, so the current
@@ -190,6 +190,6 @@ XMD4 vbn enb vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2
 XMD5 vbp en vdd vdd sg13_hv_pmos w=1u l=2u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 XMD6 nreg enb vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 
-* VTOP supply
-XVT vtop vtop nreg pb en enb ready sense vdd vss ferla_bias_vtop
+* VTOP supply, its loop joined at fb by the level above
+XVT vtop fb nreg pb en enb ready sense vdd vss ferla_bias_vtop
 .ends ferla_bias

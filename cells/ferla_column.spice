@@ -17,8 +17,8 @@ Xctrl en frz shr rst0 rst1 rstb sel0 sel1 selb s0 s1 zs0 zs1 r zr
 + c00_h c00_l c01_h c01_l c10_h c10_l c11_h c11_l o00_h o00_l o01_h o01_l o10_h o10_l o11_h o11_l
 + zo_h zo_l sa_h sa_l zsa_h zsa_l ra_h ra_l zra_h zra_l vddd vdd vss ferla_ctrl
 
-* bias and divider supply
-Xbias vbn vbp vtop en_h en_l vdd vss ferla_bias
+* bias and divider supply, VTOP fed back to its own fb pin
+Xbias vbn vbp vtop vtop en_h en_l vdd vss ferla_bias
 
 * pixels and column sinks
 Xpix pd00 pd01 pd10 pd11 cola colb colavg rst0_l rst1_l rstb_l sel0_h sel0_l sel1_h sel1_l

@@ -190,60 +190,94 @@ def vce(folder):
             "tail_max_v": -measure.window_min(table["x"], -tail, start, stop)}
 
 
-def loop_margin(folder, name):
+def loop_table(folder, name):
     table = measure.read_table(os.path.join(folder, f"{name}.txt"), ["re", "im"])
-    return measure.phase_margin(table["x"], table["re"] + 1j * table["im"])
+    return table["x"], table["re"] + 1j * table["im"]
+
+
+def loop_margin(folder, name):
+    return measure.phase_margin(*loop_table(folder, name))
+
+
+def aux_margin(folder, name):
+    """Phase margin of an auxiliary loop, or None with its peak |T| where the loop stays below unity."""
+    freq, loop = loop_table(folder, name)
+    peak, where = measure.loop_peak(freq, loop)
+    if peak < 1:
+        return None, peak, where
+    return measure.phase_margin(freq, loop), peak, where
 
 
 def case_names(folder):
-    """(name, transconductor loops) of each 'case' line that the deck echoed, as many as its 'cases' line says."""
+    """(name, transconductor loops, auxiliary loops) of each 'case' line that the deck
+    echoed, as many as its 'cases' line says."""
     (count,) = timing(folder, "cases", 1)
     cases = []
     with open(os.path.join(folder, "run.log")) as handle:
         for line in handle:
             words = line.split()
             if words and words[0] == "case":
-                if len(words) != 3 or not words[2].isdigit():
+                if len(words) != 4 or not (words[2].isdigit() and words[3].isdigit()):
                     raise measure.MeasureError(f"{folder}: unparsed line {line.strip()!r}")
-                cases.append((words[1], int(words[2])))
-    names = [name for name, _ in cases]
+                cases.append((words[1], int(words[2]), int(words[3])))
+    names = [name for name, _, _ in cases]
     if count < 1 or len(names) != int(count) or len(set(names)) != len(names):
         raise measure.MeasureError(f"{folder}: cases {' '.join(names)} run, expected {int(count)} distinct")
     return cases
 
 
+def loop_files(folder, prefix, tag):
+    return sorted(name[:-len(".txt")] for name in os.listdir(folder)
+                  if name.startswith(prefix) and name.endswith(tag + ".txt"))
+
+
 def stability(folder):
-    """Worst buffer and transconductor loop margins over every case that the deck ran."""
-    buffer, transconductor, failed = [], [], []
-    for case, count in case_names(folder):
+    """Worst buffer, transconductor and auxiliary loop margins over every case that the deck ran."""
+    buffer, transconductor, auxiliary, failed = [], [], [], []
+    for case, count, aux_count in case_names(folder):
         tag = f"_{case}"
-        names = sorted(name[:-len(".txt")] for name in os.listdir(folder)
-                       if name.startswith("gm_") and name.endswith(tag + ".txt"))
+        names = loop_files(folder, "gm_", tag)
+        aux_names = loop_files(folder, "aux_", tag)
 
         # report each case as it is read, and go on past a bad one
         try:
             if len(names) != count:
                 raise measure.MeasureError(f"{len(names)} transconductor loops written, expected {count}")
+            if len(aux_names) != aux_count:
+                raise measure.MeasureError(f"{len(aux_names)} auxiliary loops written, expected {aux_count}")
             margin = loop_margin(folder, f"buffer_{case}")
             loops = {name[:-len(tag)]: loop_margin(folder, name) for name in names}
+            aux = {name[:-len(tag)]: aux_margin(folder, name) for name in aux_names}
         except measure.MeasureError as error:
             print(f"case {case}: {error}")
             failed.append(case)
             continue
         buffer.append(margin)
-        if not loops:
-            print(f"case {case}: buffer {margin:.1f} deg")
-            continue
-        weakest = min(loops, key=loops.get)
-        print(f"case {case}: buffer {margin:.1f} deg, transconductor {loops[weakest]:.1f} deg ({weakest}); "
-              + ", ".join(f"{name} {value:.1f}" for name, value in loops.items()))
-        transconductor.append(loops[weakest])
+        words = [f"buffer {margin:.1f} deg"]
+        if loops:
+            weakest = min(loops, key=loops.get)
+            words.append(f"transconductor {loops[weakest]:.1f} deg ({weakest}); "
+                         + ", ".join(f"{name} {value:.1f}" for name, value in loops.items()))
+            transconductor.append(loops[weakest])
+        crossing = {name: value for name, (value, _, _) in aux.items() if value is not None}
+        if crossing:
+            weakest = min(crossing, key=crossing.get)
+            words.append(f"auxiliary {crossing[weakest]:.1f} deg ({weakest})")
+            auxiliary.append(crossing[weakest])
+        if aux:
+            words.append(", ".join(
+                f"{name} {value:.1f}" if value is not None
+                else f"{name} below unity (|T| at most {peak:.3g} at {where:.3g} Hz)"
+                for name, (value, peak, where) in aux.items()))
+        print(f"case {case}: " + "; ".join(words))
 
     if failed:
         raise measure.MeasureError(f"{folder}: no margin for case {', '.join(failed)}")
     if not transconductor:
         raise measure.MeasureError(f"{folder}: no case measured a transconductor loop")
-    return {"pm_buffer_deg": min(buffer), "pm_gm_deg": min(transconductor)}
+    if not auxiliary:
+        raise measure.MeasureError(f"{folder}: no case measured an auxiliary loop that crosses unity")
+    return {"pm_buffer_deg": min(buffer), "pm_gm_deg": min(transconductor), "pm_aux_deg": min(auxiliary)}
 
 
 def noise(folder):

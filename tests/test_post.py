@@ -193,61 +193,142 @@ def two_pole(freq, second):
     return 1e3 / ((1 + 1j * freq / 1e3) * (1 + 1j * freq / second))
 
 
-def loop_case(folder, case, seconds, sign=1.0):
-    """Loop files of one stability case; seconds gives each loop's second pole."""
-    freq = np.logspace(0, 9, 901)
+def small_loop(freq, gain=0.2):
+    return gain / (1 + 1j * freq / 1.6e6)
+
+
+FREQ = np.logspace(0, 9, 901)
+
+
+def margin(second):
+    return measure.phase_margin(FREQ, two_pole(FREQ, second))
+
+
+def loop_case(folder, case, seconds, sign=1.0, small=()):
+    """Loop files of one stability case; seconds gives each loop's second pole, and
+    the loops named in small stay below unity."""
     for name, second in seconds.items():
-        loop = sign * two_pole(freq, second)
-        write(folder, f"{name}_{case}.txt", [freq, loop.real, loop.imag])
+        loop = sign * two_pole(FREQ, second)
+        write(folder, f"{name}_{case}.txt", [FREQ, loop.real, loop.imag])
+    for name in small:
+        loop = sign * small_loop(FREQ)
+        write(folder, f"{name}_{case}.txt", [FREQ, loop.real, loop.imag])
 
 
-def stability_log(folder, cases, loops=None):
+def stability_log(folder, cases, loops=None, aux=None):
     loops = loops or {}
-    log(folder, f"cases {len(cases)}", *(f"case {case} {loops.get(case, 2)}" for case in cases))
+    aux = aux or {}
+    log(folder, f"cases {len(cases)}",
+        *(f"case {case} {loops.get(case, 2)} {aux.get(case, 3)}" for case in cases))
+
+
+MIDPOINTS = ("aux_midx", "aux_midr")
 
 
 @pytest.mark.parametrize("order", [("closed", "open"), ("open", "closed")])
 def test_stability_takes_the_worst_loop_of_every_case(tmp_path, order):
     stability_log(tmp_path, order)
-    loop_case(tmp_path, "closed", {"buffer": 20e6, "gm_hx": 5e6, "gm_lx": 50e6})
-    loop_case(tmp_path, "open", {"buffer": 3e6, "gm_hx": 10e6, "gm_lx": 2e6})
-    freq = np.logspace(0, 9, 901)
+    loop_case(tmp_path, "closed", {"buffer": 20e6, "gm_hx": 5e6, "gm_lx": 50e6, "aux_vtop": 2.5e6},
+              small=MIDPOINTS)
+    loop_case(tmp_path, "open", {"buffer": 3e6, "gm_hx": 10e6, "gm_lx": 2e6, "aux_vtop": 30e6},
+              small=MIDPOINTS)
     figures = post.stability(str(tmp_path))
-    assert figures["pm_buffer_deg"] == pytest.approx(measure.phase_margin(freq, two_pole(freq, 3e6)), abs=0.1)
-    assert figures["pm_gm_deg"] == pytest.approx(measure.phase_margin(freq, two_pole(freq, 2e6)), abs=0.1)
-    assert figures["pm_gm_deg"] < figures["pm_buffer_deg"] < 75
+    assert figures["pm_buffer_deg"] == pytest.approx(margin(3e6), abs=0.1)
+    assert figures["pm_gm_deg"] == pytest.approx(margin(2e6), abs=0.1)
+    assert figures["pm_aux_deg"] == pytest.approx(margin(2.5e6), abs=0.1)
+    assert figures["pm_gm_deg"] < figures["pm_aux_deg"] < figures["pm_buffer_deg"] < 75
+
+
+@pytest.mark.parametrize("order", [("closed", "open"), ("open", "closed")])
+def test_stability_takes_the_worst_auxiliary_loop_in_a_case(tmp_path, order):
+    stability_log(tmp_path, order)
+    loop_case(tmp_path, "closed", {"buffer": 20e6, "gm_hx": 5e6, "gm_lx": 50e6,
+                                   "aux_vtop": 30e6, "aux_midx": 3e6}, small=["aux_midr"])
+    loop_case(tmp_path, "open", {"buffer": 20e6, "gm_hx": 5e6, "gm_lx": 50e6,
+                                 "aux_vtop": 3e6, "aux_midr": 30e6}, small=["aux_midx"])
+    assert post.stability(str(tmp_path))["pm_aux_deg"] == pytest.approx(margin(3e6), abs=0.1)
+
+
+def test_stability_prints_a_loop_that_stays_below_unity(tmp_path, capsys):
+    stability_log(tmp_path, ["closed"])
+    loop_case(tmp_path, "closed", {"buffer": 20e6, "gm_hx": 5e6, "gm_lx": 50e6, "aux_vtop": 4e6},
+              small=MIDPOINTS)
+    assert post.stability(str(tmp_path))["pm_aux_deg"] == pytest.approx(margin(4e6), abs=0.1)
+    printed = capsys.readouterr().out
+    assert "aux_midx below unity (|T| at most 0.2 " in printed
+    assert f"auxiliary {margin(4e6):.1f} deg (aux_vtop)" in printed
+
+
+def test_stability_fails_when_no_auxiliary_loop_crosses_unity(tmp_path):
+    stability_log(tmp_path, ["closed"])
+    loop_case(tmp_path, "closed", {"buffer": 20e6, "gm_hx": 5e6, "gm_lx": 50e6},
+              small=MIDPOINTS + ("aux_vtop",))
+    with pytest.raises(measure.MeasureError):
+        post.stability(str(tmp_path))
 
 
 def test_stability_fails_on_a_missing_loop_or_case(tmp_path):
     stability_log(tmp_path, ["closed", "open"])
-    loop_case(tmp_path, "closed", {"buffer": 20e6, "gm_hx": 5e6, "gm_lx": 50e6})
-    loop_case(tmp_path, "open", {"buffer": 3e6, "gm_hx": 10e6})
+    loop_case(tmp_path, "closed", {"buffer": 20e6, "gm_hx": 5e6, "gm_lx": 50e6, "aux_vtop": 4e6},
+              small=MIDPOINTS)
+    loop_case(tmp_path, "open", {"buffer": 3e6, "gm_hx": 10e6, "aux_vtop": 4e6}, small=MIDPOINTS)
     with pytest.raises(measure.MeasureError):
         post.stability(str(tmp_path))
     stability_log(tmp_path, ["closed"])
     assert post.stability(str(tmp_path))["pm_buffer_deg"] > 60
-    log(tmp_path, "cases 2", "case closed 2")
+    log(tmp_path, "cases 2", "case closed 2 3")
+    with pytest.raises(measure.MeasureError):
+        post.stability(str(tmp_path))
+
+
+def test_stability_fails_on_a_missing_auxiliary_loop(tmp_path):
+    stability_log(tmp_path, ["closed"])
+    loop_case(tmp_path, "closed", {"buffer": 20e6, "gm_hx": 5e6, "gm_lx": 50e6, "aux_vtop": 4e6},
+              small=["aux_midx"])
+    with pytest.raises(measure.MeasureError):
+        post.stability(str(tmp_path))
+    stability_log(tmp_path, ["closed"], aux={"closed": 2})
+    assert post.stability(str(tmp_path))["pm_aux_deg"] == pytest.approx(margin(4e6), abs=0.1)
+
+
+def test_stability_fails_on_a_case_line_without_its_auxiliary_count(tmp_path):
+    loop_case(tmp_path, "closed", {"buffer": 20e6, "gm_hx": 5e6, "gm_lx": 50e6, "aux_vtop": 4e6},
+              small=MIDPOINTS)
+    log(tmp_path, "cases 1", "case closed 2")
     with pytest.raises(measure.MeasureError):
         post.stability(str(tmp_path))
 
 
 def test_stability_takes_the_buffer_alone_from_a_case_without_loops(tmp_path):
-    stability_log(tmp_path, ["closed", "open"], {"open": 0})
-    loop_case(tmp_path, "closed", {"buffer": 20e6, "gm_hx": 5e6, "gm_lx": 50e6})
+    stability_log(tmp_path, ["closed", "open"], {"open": 0}, {"open": 0})
+    loop_case(tmp_path, "closed", {"buffer": 20e6, "gm_hx": 5e6, "gm_lx": 50e6, "aux_vtop": 4e6},
+              small=MIDPOINTS)
     loop_case(tmp_path, "open", {"buffer": 3e6})
     figures = post.stability(str(tmp_path))
-    freq = np.logspace(0, 9, 901)
-    assert figures["pm_buffer_deg"] == pytest.approx(measure.phase_margin(freq, two_pole(freq, 3e6)), abs=0.01)
-    assert figures["pm_gm_deg"] == pytest.approx(measure.phase_margin(freq, two_pole(freq, 5e6)), abs=0.01)
-    stability_log(tmp_path, ["open"], {"open": 0})
+    assert figures["pm_buffer_deg"] == pytest.approx(margin(3e6), abs=0.01)
+    assert figures["pm_gm_deg"] == pytest.approx(margin(5e6), abs=0.01)
+    assert figures["pm_aux_deg"] == pytest.approx(margin(4e6), abs=0.01)
+    stability_log(tmp_path, ["open"], {"open": 0}, {"open": 0})
     with pytest.raises(measure.MeasureError):
         post.stability(str(tmp_path))
 
 
 def test_stability_refuses_a_case_with_positive_feedback(tmp_path):
     stability_log(tmp_path, ["closed", "open"])
-    loop_case(tmp_path, "closed", {"buffer": 20e6, "gm_hx": 5e6, "gm_lx": 50e6})
-    loop_case(tmp_path, "open", {"buffer": 20e6, "gm_hx": 5e6, "gm_lx": 50e6}, sign=-1.0)
+    loop_case(tmp_path, "closed", {"buffer": 20e6, "gm_hx": 5e6, "gm_lx": 50e6, "aux_vtop": 4e6},
+              small=MIDPOINTS)
+    loop_case(tmp_path, "open", {"buffer": 20e6, "gm_hx": 5e6, "gm_lx": 50e6, "aux_vtop": 4e6},
+              small=MIDPOINTS, sign=-1.0)
+    with pytest.raises(measure.MeasureError):
+        post.stability(str(tmp_path))
+
+
+def test_stability_refuses_a_small_loop_with_positive_feedback(tmp_path):
+    stability_log(tmp_path, ["closed"])
+    loop_case(tmp_path, "closed", {"buffer": 20e6, "gm_hx": 5e6, "gm_lx": 50e6, "aux_vtop": 4e6},
+              small=["aux_midx"])
+    loop = -small_loop(FREQ)
+    write(tmp_path, "aux_midr_closed.txt", [FREQ, loop.real, loop.imag])
     with pytest.raises(measure.MeasureError):
         post.stability(str(tmp_path))
 
