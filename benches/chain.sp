@@ -5,7 +5,7 @@ FERLA chain: one frame from the photocurrents, four reads, run by the sequencer
 * Frame: the sequencer is reset until 1 us, resets the pixels on the request at
 * tpr, and wakes the macro on the request at treq, 5 us before its freeze. The
 * exposure runs asleep for about 100 us.
-.param trun=0.5u trst=1u tpr=2u texp=100u treq={tpr+1u+texp-5u} tstop={treq+14.2u}
+.param trst=1u tpr=2u texp=100u treq={tpr+1u+texp-5u} tstop={treq+14.2u}
 .include seq.inc
 
 * Photocurrents for drops of 0.02, 0.20, 0.40 and 0.50 V on 100 fF of photodiode and
@@ -21,8 +21,11 @@ Iph11 pd11 0 PWL(0 0 {tpr} 0 {tpr+1n} {0.50*cint/texp})
 .options klu
 .control
 set wr_singlescale
-save v(pd00) v(pd01) v(pd10) v(pd11) v(vadc) v(rst0) v(frz) v(adc)
+save v(pd00) v(pd01) v(pd10) v(pd11) v(vadc)
+* every control, in the order of the sequencer's output vector
+save v(en) v(frz) v(shr) v(rst0) v(rst1) v(rstb) v(sel0) v(sel1) v(selb) v(s0) v(s1) v(zs0) v(zs1) v(r) v(zr) v(c00) v(c01) v(c10) v(c11) v(o00) v(o01) v(o10) v(o11) v(zo) v(sa) v(zsa) v(ra) v(zra) v(adc)
 tran 20n $&tstopc 0 20n uic
-wrdata chain.txt v(pd00) v(pd01) v(pd10) v(pd11) v(vadc) v(rst0) v(frz) v(adc)
+wrdata chain.txt v(pd00) v(pd01) v(pd10) v(pd11) v(vadc)
++ v(en) v(frz) v(shr) v(rst0) v(rst1) v(rstb) v(sel0) v(sel1) v(selb) v(s0) v(s1) v(zs0) v(zs1) v(r) v(zr) v(c00) v(c01) v(c10) v(c11) v(o00) v(o01) v(o10) v(o11) v(zo) v(sa) v(zsa) v(ra) v(zra) v(adc)
 .endc
 .end

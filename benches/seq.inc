@@ -1,20 +1,22 @@
 * FERLA sequencer driving the macro's controls
-* The deck sets trun (clock starts), trst (reset released), tpr (exposure request)
-* and treq (frame request). make cosim builds the model from rtl/ferla_seq.sv.
+* The deck sets trst (reset released), tpr (exposure request) and treq (frame request).
+* make cosim builds the model from rtl/ferla_seq.sv.
 
 * requests from the sensor's timing, at the logic level
 Vrst rst_src 0 PWL(0 0 {trst} 0 {trst+1n} {vddd})
 Vexpose expose_src 0 PWL(0 0 {tpr} 0 {tpr+1n} {vddd} {tpr+100n} {vddd} {tpr+101n} 0)
 Vframe frame_src 0 PWL(0 0 {treq} 0 {treq+1n} {vddd} {treq+100n} {vddd} {treq+101n} 0)
-Vrun run_src 0 PWL(0 0 {trun} 0 {trun+1n} {vddd})
-Arequests [run_src rst_src expose_src frame_src] [d_run d_rst_n d_expose d_frame] requests
+Arequests [clock_src rst_src expose_src frame_src] [d_clk d_rst_n d_expose d_frame] requests
 .model requests adc_bridge in_low={0.4*vddd} in_high={0.6*vddd}
 
-* 50 MHz clock: one NAND gate fed back through a buffer, 10 ns each way
-Aoscillator [d_run d_clk] d_clkb oscillator
-.model oscillator d_nand rise_delay=9.999n fall_delay=9.999n
-Aclock d_clkb d_clk clock
-.model clock d_buffer rise_delay=1p fall_delay=1p
+* The 50 MHz clock runs in two bursts, from 200 ns before each request until the
+* sequencer is idle again, as a sensor that gates its clock between frames would.
+* Each clock edge is a breakpoint, so a clock through the whole exposure would cost
+* about 30 time points a cycle, and a clock of XSPICE gates, which sets none, left
+* the steps long before the sequencer's edges and stopped ngspice there (design
+* failure note "Chain stops at the first sequencer edge").
+Vclock1 clock_src clock_mid PULSE(0 {vddd} {tpr-200n} 0.5n 0.5n 9.5n 20n 80)
+Vclock2 clock_mid 0 PULSE(0 {vddd} {treq-200n} 0.5n 0.5n 9.5n 20n 720)
 
 * sequencer; each vector listed from its highest bit down
 Aseq [d_frame d_expose d_rst_n d_clk]
@@ -22,9 +24,8 @@ Aseq [d_frame d_expose d_rst_n d_clk]
 + d_zr d_r d_zs1 d_zs0 d_s1 d_s0 d_selb d_sel1 d_sel0 d_rstb d_rst1 d_rst0 d_shr d_frz d_en] sequencer
 .model sequencer d_cosim simulation="$ROOT/build/cosim/ferla_seq_cosim.so"
 
-* Outputs at the logic level through 1 kOhm, as from the sensor's logic, with
-* 20 fF of wiring on each input. Without that capacitance ngspice stops at the
-* first output edge (design failure note "Chain stops at the first sequencer edge").
+* outputs at the logic level through 1 kOhm, as from the sensor's logic, with
+* 20 fF of wiring on each input
 Aoutputs [d_en d_frz d_shr d_rst0 d_rst1 d_rstb d_sel0 d_sel1 d_selb d_s0 d_s1 d_zs0 d_zs1 d_r d_zr
 + d_c00 d_c01 d_c10 d_c11 d_o00 d_o01 d_o10 d_o11 d_zo d_sa d_zsa d_ra d_zra]
 + [en_src frz_src shr_src rst0_src rst1_src rstb_src sel0_src sel1_src selb_src s0_src s1_src zs0_src zs1_src

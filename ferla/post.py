@@ -294,27 +294,62 @@ def noise(folder):
     return {"vn_mvrms": math.hypot(electronic, sampled) * 1e3}
 
 
+# sequencer edges in the chain may sit this far from the table, after the bridges
+EDGE_TOLERANCE = 3e-9
+
+
+def sequence_faults(t, levels, pixel_reset, wake):
+    """Edges of every recorded control against the sequence table, with the table's pixel
+    reset and wake-up placed at the first rises of rst0 and en. An edge missing, extra or
+    more than EDGE_TOLERANCE off is a fault."""
+    values = sequence.sequencer_values(tf=wake * 1e9 - sequence.ANCHORS["ten"], tpr=pixel_reset * 1e9)
+    expected = {name: [] for name in levels}
+    for name, begin, end in sequence.numeric(sequence.frame_windows(), values):
+        if name in expected:
+            expected[name] += [(begin * 1e-9, True), (end * 1e-9, False)]
+    faults, count = [], 0
+    for name, level in levels.items():
+        high = 0.5 * float(np.max(level))
+        seen = sorted([(when, True) for when in measure.crossings(t, level, high, rising=True)]
+                      + [(when, False) for when in measure.crossings(t, level, high, rising=False)])
+        wanted = sorted(edge for edge in expected[name] if edge[0] <= t[-1])
+        count += len(wanted)
+        if len(seen) != len(wanted) or any(rising != want_rising or abs(when - want) > EDGE_TOLERANCE
+                                           for (when, rising), (want, want_rising) in zip(seen, wanted)):
+            faults.append(f"{name}: edges at {', '.join(f'{when * 1e6:.4f}' for when, _ in seen)} us, "
+                          f"expected {', '.join(f'{when * 1e6:.4f}' for when, _ in wanted)} us")
+    return faults, count
+
+
 def chain(folder):
     """Each read of the frame against the law from the photodiode drops over the exposure.
-    The times come from the controls that the sequencer drove: the pixel reset's end (the
-    first fall of rst0), the freeze (the first rise of frz) and the four ADC samples."""
-    names = ["pd00", "pd01", "pd10", "pd11", "vadc", "rst0", "frz", "adc"]
-    table = measure.read_table(os.path.join(folder, "chain.txt"), names)
-    at = lambda name, when: measure.value_at(table["x"], table[name], when)
-    logic = 0.5 * float(np.max(table["frz"]))
-    switch = 0.5 * float(np.max(table["adc"]))
-    resets = measure.crossings(table["x"], table["rst0"], logic, rising=False)
-    freezes = measure.crossings(table["x"], table["frz"], logic, rising=True)
-    samples = measure.crossings(table["x"], table["adc"], switch, rising=False)
-    if not resets or not freezes or freezes[0] <= resets[0]:
-        raise measure.MeasureError(f"{folder}: no pixel reset ahead of a freeze in the record")
+    The times come from the controls that the sequencer drove, which must follow the
+    sequence table: the pixel reset's end (the first fall of rst0), the freeze (the first
+    rise of frz) and the four ADC samples."""
+    pixels = ["pd00", "pd01", "pd10", "pd11"]
+    table = measure.read_table(os.path.join(folder, "chain.txt"), pixels + ["vadc"] + sequence.OUTPUTS)
+    t = table["x"]
+    at = lambda name, when: measure.value_at(t, table[name], when)
+    rises = lambda name: measure.crossings(t, table[name], 0.5 * float(np.max(table[name])), rising=True)
+    falls = lambda name: measure.crossings(t, table[name], 0.5 * float(np.max(table[name])), rising=False)
+
+    # check the delivered sequence before trusting its times
+    if not rises("rst0") or not rises("en"):
+        raise measure.MeasureError(f"{folder}: no pixel reset or no wake-up in the record")
+    faults, count = sequence_faults(t, {name: table[name] for name in sequence.OUTPUTS},
+                                    rises("rst0")[0], rises("en")[0])
+    for fault in faults:
+        print(f"sequence fault: {fault}")
+    if faults:
+        raise measure.MeasureError(f"{folder}: {len(faults)} controls off the sequence table")
+    print(f"sequence: {count} control edges where the table puts them, within {EDGE_TOLERANCE * 1e9:g} ns")
+
+    resets, freezes, samples = falls("rst0"), rises("frz"), falls("adc")
     if len(samples) != 4:
         raise measure.MeasureError(f"{folder}: {len(samples)} ADC samples in the record, expected 4")
-    exposure = freezes[0] - resets[0]
     print(f"pixel reset ends at {resets[0] * 1e6:.3f} us, freeze at {freezes[0] * 1e6:.3f} us "
-          f"({exposure * 1e6:.2f} us of exposure)")
+          f"({(freezes[0] - resets[0]) * 1e6:.2f} us of exposure)")
 
-    pixels = names[:4]
     drop = np.array([at(name, resets[0] + 0.2e-6) - at(name, freezes[0]) for name in pixels])
     mean = drop.mean()
     vout = np.array([at("vadc", when + 0.1e-6) for when in samples])

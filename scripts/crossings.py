@@ -8,22 +8,29 @@ import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
-# process, supply, temperature, passives and logic supply of each crossing
-CROSSINGS = [
-    ("ss_cold_high", "ss", 3.6, -40, "wcs", 1.32, "slow MOS and passives, cold, highest supply"),
-    ("ff_hot_low", "ff", 3.0, 105, "bcs", 1.08, "fast MOS and passives, hot, lowest supply"),
-    ("ss_passives_fast", "ss", 3.3, 27, "bcs", 1.2, "slow MOS, fast rppd, MIM and npn"),
-    ("ff_passives_slow", "ff", 3.3, 27, "wcs", 1.2, "fast MOS, slow rppd, MIM and npn"),
-]
-
 # each block's shortest bench, with the figures it prints and the limit of its row
 BENCHES = [
     ("startup", "bias", [("bias_ratio_min", "min", 0.9)]),
     ("core", "core", [("error_pct_fs", "max", 3.0)]),
-    ("stability", "output amplifier and transconductor loops",
-     [("pm_buffer_deg", "min", 60.0), ("pm_gm_deg", "min", 45.0)]),
+    ("stability", "output amplifier, transconductor, VTOP and midpoint loops",
+     [("pm_buffer_deg", "min", 60.0), ("pm_gm_deg", "min", 45.0), ("pm_aux_deg", "min", 45.0)]),
     ("swing", "level shifters, holds and output", [("swing_v", "min", 1.0)]),
     ("wake", "bias and power-down", [("t_wake_us", "max", 5.0)]),
+    ("settle", "holds, core and output", [("t_settle_us", "max", 1.0)]),
+    ("transfer", "holds, core and output", [("error_pct_fs", "max", 3.0)]),
+]
+BLOCKS = ["startup", "core", "stability", "swing", "wake"]
+
+# Process, supply, temperature, passives and logic supply of each crossing, and the benches
+# it runs. The dim read's time constant grows with the npn's capacitance and with
+# temperature, so slow passives at 105 C get the settling and transfer benches too.
+CROSSINGS = [
+    ("ss_cold_high", "ss", 3.6, -40, "wcs", 1.32, "slow MOS and passives, cold, highest supply", BLOCKS),
+    ("ff_hot_low", "ff", 3.0, 105, "bcs", 1.08, "fast MOS and passives, hot, lowest supply", BLOCKS),
+    ("ss_passives_fast", "ss", 3.3, 27, "bcs", 1.2, "slow MOS, fast rppd, MIM and npn", BLOCKS),
+    ("ff_passives_slow", "ff", 3.3, 27, "wcs", 1.2, "fast MOS, slow rppd, MIM and npn", BLOCKS),
+    ("ss_hot_low", "ss", 3.0, 105, "wcs", 1.08, "slow MOS and passives, hot, lowest supply",
+     ["settle", "core", "transfer"]),
 ]
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
@@ -46,7 +53,7 @@ def configuration(folder):
         "[library]", f"cells = [{cells}]", f'schematic = "{ours["library"]["schematic"]}"',
         "[spice]", f'options = "{ours["spice"]["options"]}"',
     ]
-    for name, process, vdd, temp, passives, vddd, _ in CROSSINGS:
+    for name, process, vdd, temp, passives, vddd, _, _ in CROSSINGS:
         lines += ["[[corner]]", f'name = "{name}"', f'process = "{process}"', f"vdd = {vdd}", f"temp = {temp}",
                   f'res = "{passives}"', f'cap = "{passives}"', f'hbt = "{passives}"', f"params = {{vddd = {vddd}}}"]
     # the drawn cells, as the column's configuration simulates them
@@ -89,7 +96,7 @@ def main():
     path, drawn = configuration(folder)
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     dirty = subprocess.run(["git", "status", "--porcelain", "cells", "benches"], capture_output=True, text=True).stdout
-    jobs = [(bench, corner[0]) for bench, _, _ in BENCHES for corner in CROSSINGS]
+    jobs = [(bench, corner[0]) for bench, _, _ in BENCHES for corner in CROSSINGS if bench in corner[7]]
     with ThreadPoolExecutor(args.jobs) as pool:
         results = dict(zip(jobs, pool.map(lambda job: run(path, *job), jobs)))
 
@@ -102,12 +109,14 @@ def main():
         "crossings of the specification's process, supply and temperature ranges that the three sign-off",
         "corners leave out, with the cells as `signoff/ferla.toml` simulates them: "
         + (", ".join(f"{cell['name']} extracted" for cell in drawn) + ", the others" if drawn else "every cell")
-        + " from the schematic. The logic supply follows VDD's direction.",
+        + " from the schematic. The logic supply follows VDD's direction. The hot slow-passive crossing",
+        "runs the settling, core and transfer benches only, and a cell reads \"not run\" where a crossing",
+        "leaves a bench out.",
         "",
         "| crossing | process | VDD | temperature | rppd, MIM, npn | VDDD | what it crosses |",
         "|---|---|---|---|---|---|---|",
     ]
-    for name, process, vdd, temp, passives, vddd, about in CROSSINGS:
+    for name, process, vdd, temp, passives, vddd, about, _ in CROSSINGS:
         lines.append(f"| {name} | {process} | {vdd} V | {temp} C | {passives} | {vddd} V | {about} |")
     lines += ["", "| bench | block | figure | limit | " + " | ".join(c[0] for c in CROSSINGS) + " |",
               "|---|---|---|---|" + "---|" * len(CROSSINGS)]
@@ -115,6 +124,9 @@ def main():
         for figure, sense, limit in figures:
             cells = []
             for corner in CROSSINGS:
+                if bench not in corner[7]:
+                    cells.append("not run")
+                    continue
                 values, reason = results[(bench, corner[0])]
                 if values is None or figure not in values:
                     cells.append("no figure")

@@ -5,7 +5,7 @@ import os
 import numpy as np
 import pytest
 
-from ferla import measure, post
+from ferla import measure, post, sequence
 
 
 def write(folder, name, columns):
@@ -85,30 +85,35 @@ def test_mismatch_reports_the_output_in_percent(tmp_path):
     assert figures["ideal_pct_fs"] == pytest.approx(50.0, abs=1e-6)
 
 
-def chain_run(folder, samples=4, swap_freeze=False):
-    """A frame record with the controls that the sequencer drives: pixel reset to 3.02 us,
-    freeze at 103.04 us, a read every 2 us with rst0 pulsing in the first two, and the ADC
-    switch open 1.4 us into each read."""
-    t = np.linspace(0, 112e-6, 112001)
-    reset_end, freeze, first = 3.02e-6, 103.04e-6, 104.04e-6
+def chain_run(folder, shift=None, drop_sample=False):
+    """A frame record with every control where the sequence table puts it: pixel reset from
+    2.02 us, wake-up at 98.04 us and so the freeze at 103.04 us. shift = (name, k, seconds)
+    moves edge k of one control; drop_sample leaves the last ADC window out."""
+    values = sequence.sequencer_values(tf=103040.0, tpr=2020.0)
+    windows = [(name, begin * 1e-9, end * 1e-9) for name, begin, end in sequence.numeric(sequence.frame_windows(), values)]
+    corners = [time + offset for _, begin, end in windows for time in (begin, end) for offset in (-0.1e-9, 0.0)]
+    t = np.unique(np.concatenate([np.linspace(0, 112.2e-6, 22441), corners, [shift[2] + time for time in corners] if shift else []]))
+    if drop_sample:
+        windows.remove(max((w for w in windows if w[0] == "adc"), key=lambda w: w[1]))
+    controls = {name: np.zeros(t.size) for name in sequence.OUTPUTS}
+    edges = {name: sorted(time for w in windows if w[0] == name for time in w[1:]) for name in sequence.OUTPUTS}
+    if shift:
+        name, index, seconds = shift
+        edges[name][index] += seconds
+    for name, times in edges.items():
+        high = 3.3 if name == "adc" else 1.2
+        for begin, end in zip(times[::2], times[1::2]):
+            controls[name][(t >= begin) & (t < end)] = high
+
+    reset_end, freeze = 3.02e-6, 103.04e-6
     drops = [0.1, 0.3, 0.55, 0.8]
     mean = np.mean(drops)
     pds = [np.where(t < reset_end, 3.3, 3.3 - d * np.clip((t - reset_end) / (freeze - reset_end), 0, 1))
            for d in drops]
-    rst0 = np.where((t >= 2.02e-6) & (t < reset_end), 1.2, 0.0)
-    frz = np.where((t >= freeze) & (t < freeze + 0.94e-6), 1.2, 0.0)
-    adc = np.zeros(t.size)
     vadc = np.full(t.size, 1.2)
     for slot, d in enumerate(drops):
-        start = first + slot * 2e-6
-        if slot < 2:
-            rst0 = np.where((t >= start) & (t < start + 0.1e-6), 1.2, rst0)
-        if slot < samples:
-            adc = np.where((t >= start + 0.4e-6) & (t < start + 1.4e-6), 3.3, adc)
-        vadc = np.where(t >= start + 0.4e-6, law_out(d, mean) + (0.012 if slot == 2 else 0.0), vadc)
-    if swap_freeze:
-        rst0, frz = frz, rst0
-    write(folder, "chain.txt", [t] + pds + [vadc, rst0, frz, adc])
+        vadc = np.where(t >= 104.04e-6 + slot * 2e-6 + 0.4e-6, law_out(d, mean) + (0.012 if slot == 2 else 0.0), vadc)
+    write(folder, "chain.txt", [t] + pds + [vadc] + [controls[name] for name in sequence.OUTPUTS])
 
 
 def test_chain_uses_the_photodiode_drops(tmp_path):
@@ -117,15 +122,21 @@ def test_chain_uses_the_photodiode_drops(tmp_path):
 
 
 def test_chain_fails_without_four_samples(tmp_path):
-    chain_run(tmp_path, samples=3)
+    chain_run(tmp_path, drop_sample=True)
     with pytest.raises(measure.MeasureError):
         post.chain(str(tmp_path))
 
 
-def test_chain_fails_when_the_freeze_comes_first(tmp_path):
-    chain_run(tmp_path, swap_freeze=True)
+@pytest.mark.parametrize("shift", [("r", 3, 10e-9), ("o01", 0, -20e-9), ("zo", 2, 5e-9)])
+def test_chain_fails_when_a_control_leaves_the_sequence(tmp_path, shift):
+    chain_run(tmp_path, shift=shift)
     with pytest.raises(measure.MeasureError):
         post.chain(str(tmp_path))
+
+
+def test_chain_passes_edges_inside_the_tolerance(tmp_path):
+    chain_run(tmp_path, shift=("r", 3, 2e-9))
+    assert post.chain(str(tmp_path))["error_pct_fs"] == pytest.approx(1.0, abs=0.01)
 
 
 def test_settle_takes_the_slowest_read(tmp_path):
