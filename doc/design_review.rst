@@ -252,3 +252,75 @@ core unless a row says otherwise.
      - Not fixed yet, listed in ``signoff/pending``. It needs larger matched devices, toward
        the aim of 0.7% FS.
      - mismatch bench, 30 seeds at tt
+
+Review of release 0.2
+---------------------
+
+A review of the drawn core in the column found W1 to W5, by hand calculation with the kit's
+model files and with its own runs on scratch copies: a 16-seed mismatch draw at the dim point,
+and the settle and transfer benches at slow MOS and passives, 3.0 V and 105 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W1
+     - At X = 2%, X0 = 10% the output's mismatch sigma is 3.56% FS (16 seeds at tt), and 9 of
+       16 draws miss the law by more than 3% FS. About 2.5 to 3 mV of OTA offset and 25 nA of
+       residual current in each of the X and X0 cells set it, at 0.91% FS per mV there.
+     - A real part misses transfer_error at the dim point
+     - Not fixed in this release. The X and X0 cells' offsets are to be stored while the
+       inputs sit at the clamp and cancelled during the read. Listed in ``signoff/pending``.
+     - mismatch bench at X = 2%, X0 = 10%, 30 seeds (not built yet)
+   * - W2
+     - The dim read's settling was never run at slow passives and slow HBT with 105 C; the
+       review's run gave 1.20 us there.
+     - Misses settling at a crossing of the specification's ranges
+     - ``make crossings`` runs the settle, core and transfer benches at the hot slow-passive
+       crossing (ss_hot_low); the figures are in ``doc/crossings.md``. The dim-read repair is
+       to be sized there.
+     - ``make crossings``
+   * - W3
+     - Each pixel reset was sampled with its select and the input clamp closed, so r's charge
+       landed on the reset hold, while the mean's reset was sampled with its select open.
+     - Degrades transfer_error at the dim point
+     - Every read now samples its reset with the select open, top plate first, and the
+       select closes 20 ns after r opens, the clamp 20 ns after that and the crowbar 20 ns
+       later. Every edge is on a 20 ns grid and ``make check`` refuses a sequence whose
+       edges of different controls are closer than 20 ns without coinciding. The sequencer
+       encodes the same table. The dim point got worse, not better: a common offset of about
+       +3 mV in X and X0 (design failure note "Dim-point offset after the corrected read
+       sequence").
+     - ``make check``; transfer and chain benches at every corner; seq_bench
+   * - W4
+     - The mismatch outlier (seed 20, 4.4% FS) is Gaussian, and the true sigma at X = X0 = 30%
+       is about 1.1% FS on both cores; the quad alone gives 0.63% FS from 64 units a device.
+     - Misses output_mismatch
+     - Not fixed in this release: larger quad, reference-cell and mirror devices, toward a
+       true sigma of 0.83% FS. Listed in ``signoff/pending``.
+     - mismatch bench, 30 seeds at tt; ``make breakdown``
+   * - W5
+     - The VTOP regulator and the transconductors' midpoint followers are feedback loops
+       whose stability no figure showed.
+     - Leaves a feedback amplifier's stability unshown
+     - The stability bench breaks the VTOP loop at the error amplifier's gate (a new fb pin
+       of ferla_bias) with the same double injection as the other loops, at X = 0, 2% and
+       full scale with the ADC switch closed. The midpoint followers have no pin inside the
+       drawn core, so their loop gain comes from the response of each midpoint to VCM,
+       T = H/(1 - H), which a scratch double-injection break on the extracted netlist matched
+       within 0.5% at low frequency and 7% up to 10 MHz. Their loop gain peaks at 0.22 to
+       0.26 and never reaches unity. pm_aux_deg is the VTOP loop's margin: 62.1, 70.5 and
+       54.0 deg at tt, ss_cold and ff_hot, worst at X = 0.
+     - stability bench at every corner (aux_phase_margin)
+
+Of the review's lesser points, ``phase_margin`` now takes the worst of every unity-gain
+crossing (a unit test has a loop that crosses three times), and the README's port table says
+what VCM drives and the power-up order that follows. Not done yet: the noise estimate still
+leaves out the pixel's reset kT/C and the column follower's sampled noise, the transconductor
+loops are shown only up to full scale, pixel 00's weight in the mean has not been run, and the
+level shifters have not been run at slow MOS, -40 C and 3.6 V with VDDD at 1.08 V.
