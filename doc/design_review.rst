@@ -282,8 +282,9 @@ and the settle and transfer benches at slow MOS and passives, 3.0 V and 105 C.
        review's run gave 1.20 us there.
      - Misses settling at a crossing of the specification's ranges
      - ``make crossings`` runs the settle, core and transfer benches at the hot slow-passive
-       crossing (ss_hot_low); the figures are in ``doc/crossings.md``. The dim-read repair is
-       to be sized there.
+       crossing (ss_hot_low). At commit 118ae24 settling took 1.016 us there, over the limit,
+       with the core at 0.79% FS and the transfer at 1.66% FS (``doc/crossings.md``). The
+       miss is listed in ``signoff/pending``, and the dim-read repair is to be sized there.
      - ``make crossings``
    * - W3
      - Each pixel reset was sampled with its select and the input clamp closed, so r's charge
