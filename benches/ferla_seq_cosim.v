@@ -1,5 +1,7 @@
 // FERLA sequencer for ngspice's d_cosim
 
+`timescale 1ns / 1ps
+
 // A d_cosim model's ports come in the order that the Verilog compiler picks,
 // so the sequencer is seen through one input vector and one output vector.
 // An instance lists each vector's bits from the highest down.

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the control sequences of the FERLA benches: benches/frame.inc and benches/reads.inc."""
+"""Write the control sequences of the FERLA benches (benches/frame.inc, benches/reads.inc) and the sequencer's expected outputs (tb/expected/)."""
 import argparse
 import os
 import sys
