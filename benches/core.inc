@@ -25,12 +25,10 @@ Vddd vddd 0 {vddd}
 Ven en_src 0 {vddd}
 Ren en_src en 1k
 
-* power-up and bias
+* Power-up. The deck places ferla_bias: the core and noise benches tie its fb to vtop,
+* and the stability bench breaks the VTOP loop there. With the break's sources in
+* place, the core bench's operating point failed at ff_hot.
 Xls en en_h en_l vddd vdd vss ferla_ls
-Xbias vbn vbp vtop fvt en_h en_l vdd vss ferla_bias
-* VTOP regulator, broken between VTOP and the error amplifier input
-Vbvt fvt vtop dc 0 ac 0
-Ibvt 0 vtop dc 0 ac 0
 
 * core with its loop breaks
 Xcore xp xn x0p x0n vrefp vrefn vcm sum out vtop voref

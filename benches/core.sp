@@ -2,6 +2,9 @@ FERLA core transfer from held inputs over the transfer grid
 .include ../cells/ferla_column.spice
 .include core.inc
 
+* bias, with the VTOP regulator closed
+Xbias vbn vbp vtop vtop en_h en_l vdd vss ferla_bias
+
 * X0 at 30% (points 1 to 7), 60% (8 to 14) and 10% (15 to 21) of full scale
 * after a warm-up at X = X0 = 30%; each point is held for tstep and read at
 * its end. Then X sits at -5 mV, as a transconductor offset leaves it at the

@@ -1,6 +1,9 @@
 FERLA output noise of the held chain at X = X0 = 30% of full scale
 .include ../cells/ferla_column.spice
 .include core.inc
+
+* bias, with the VTOP regulator closed
+Xbias vbn vbp vtop vtop en_h en_l vdd vss ferla_bias
 .include held.inc
 
 * The holds are in their hold state, so ngspice's .noise of the loops joined at

@@ -3,6 +3,11 @@ FERLA stability: loop gain of the output amplifier, the transconductor loops and
 .include core.inc
 .include held.inc
 
+* bias, with the VTOP regulator broken between VTOP and the error amplifier input
+Xbias vbn vbp vtop fvt en_h en_l vdd vss ferla_bias
+Vbvt fvt vtop dc 0 ac 0
+Ibvt 0 vtop dc 0 ac 0
+
 * Each loop with a break gets a voltage run and a current run there, combined
 * by Middlebrook's double injection, T = (Tv*Ti - 1)/(Tv + Ti + 2).
 * X0 stays at 30% and the reference cell at full scale. The cases step X
