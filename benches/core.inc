@@ -26,9 +26,13 @@ Ven en_src 0 {vddd}
 Ren en_src en 1k
 
 * Power-up. The deck places ferla_bias: the core and noise benches tie its fb to vtop,
-* and the stability bench breaks the VTOP loop there. With the break's sources in
-* place, the core bench's operating point failed at ff_hot.
+* and the stability bench breaks the VTOP loop there.
 Xls en en_h en_l vddd vdd vss ferla_ls
+
+* Start the bias near its operating point. At ff_hot the held core's operating point
+* converged for one order of the netlist's elements only, and failed once the VTOP
+* loop's break sources were added (design failure note "Held-core operating point at ff_hot").
+.nodeset v(vbn)=0.6 v(vbp)={vdd-0.7} v(vtop)=1.35 v(en_h)={vdd} v(en_l)=0
 
 * core with its loop breaks
 Xcore xp xn x0p x0n vrefp vrefn vcm sum out vtop voref
