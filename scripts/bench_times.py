@@ -9,7 +9,9 @@ import sys
 def runs(spec):
     """(bench, corner, seconds) of every run folder under a run's spec folder."""
     for root, _, files in os.walk(spec):
-        if "run.sp" not in files:
+        # a deck's run starts with run.sp, a command bench's with its command line
+        start = "run.sp" if "run.sp" in files else "command.log.cmd" if "command.log.cmd" in files else None
+        if start is None:
             continue
         parts = os.path.relpath(root, spec).split(os.sep)
         if len(parts) < 2:
@@ -17,7 +19,7 @@ def runs(spec):
         last = max(os.path.getmtime(os.path.join(root, name)) for name in files)
         # the samples of a mismatch row count under their corner
         corner = re.sub(r"_sample_\d+$", "", parts[1])
-        yield parts[0], corner, last - os.path.getmtime(os.path.join(root, "run.sp"))
+        yield parts[0], corner, last - os.path.getmtime(os.path.join(root, start))
 
 
 def main():

@@ -31,10 +31,10 @@ def main():
         sys.exit(f"plot_transfer: {path} holds no points")
     print(f"plot_transfer: {len(rows)} points from {path}")
 
-    # group points by their held X0
+    # group points by their held X0, to the nearest 5% of full scale
     groups = {}
     for row in rows:
-        groups.setdefault(round(row["x0_v"] / FULL_SCALE, 2), []).append(row)
+        groups.setdefault(round(row["x0_v"] / FULL_SCALE * 20) / 20, []).append(row)
 
     figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
     for share, points in sorted(groups.items()):

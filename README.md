@@ -126,46 +126,56 @@ library corners with a 5% derate, and `doc/ferla_seq.png` shows the routed block
 
 ## Results
 
-The figures below were made by one whole `.ci/run` of commit 6bcc986 in a clean clone with an
-empty HOME (1331 s on 8 cores, 65 unit tests passed). Every column bench simulated the drawn core,
-extracted by Magic and merged by `make merged` (see Layout), with the other blocks from their
-schematics. `signoff run signoff/ferla.toml` ended in SIGNOFF OPEN: besides the model and logic
-rows, settling at ff_hot and output_mismatch are missed and listed in `signoff/pending`. Its
-planted start-up fault was caught. `signoff run signoff/ferla_core.toml` ended in SIGNOFF PASS.
-A second clean-clone run of commit 0b28ce3, which changed only documents and the crossings
-script, gave the same figures and verdicts in 1296 s. `doc/transfer_tt.png` was drawn from that
-run's transfer bench at tt, with the ideal law beside each X0.
-Margin is the distance to the limit at the worst corner, as a share of the limit.
+The figures below were made by one whole `.ci/run` of commit c279d8f in a clean clone with an
+empty HOME, on 8 cores with nothing else running: 1791 s wall, of which `signoff run
+signoff/ferla.toml` took 1639 s and 11,757 CPU seconds, and 111 unit tests passed. Every column
+bench simulated the drawn core, extracted by Magic and merged by `make merged` (see Layout), with
+the other blocks from their schematics. The chain ran the sequencer itself through d_cosim.
+`signoff run signoff/ferla.toml` ended in SIGNOFF OPEN: besides the model's row, settling and
+output_mismatch are missed and listed in `signoff/pending`. Both planted faults (the bias kick
+phase, and the sequencer's reset sample overlapping its select) were caught. `signoff run
+signoff/ferla_core.toml` ended in SIGNOFF PASS, with its planted layout fault caught.
+`doc/transfer_tt.png` was drawn from that run's transfer bench at tt, with the ideal law beside
+each X0. Margin is the distance to the limit at the worst corner, as a share of the limit.
 
 | row | limit | tt | ss_cold | ff_hot | margin | status |
 |---|---|---|---|---|---|---|
-| function_typical: chain, four reads from the photocurrents, one dim | at most 3 % FS | 1.04 | | | 65 % | met |
-| function_corners | at most 3 % FS | 1.04 | 1.09 | 1.23 | 59 % | met |
-| transfer_error: X swept at X0 = 10, 30, 60 % | at most 3 % FS | 0.96 | 0.47 | 1.04 | 65 % | met |
+| function_typical: chain run by the sequencer, four reads from the photocurrents, one dim | at most 3 % FS | 1.52 | | | 49 % | met |
+| function_corners | at most 3 % FS | 1.52 | 1.42 | 2.05 | 32 % | met |
+| transfer_error: X swept at X0 = 10, 30, 60 % | at most 3 % FS | 2.11 | 1.41 | 2.37 | 21 % | met |
 | output_mismatch: sigma at X = X0 = 30 % (30 seeds, tt) | at most 1 % FS | 1.36 | | | -36 % | missed, pending |
-| output_swing | at least 1.0 V | 1.193 | 1.195 | 1.190 | 19 % | met |
-| settling to 0.5 % FS into 2 pF, after 3.2 us of hold | at most 1 us | 0.88 | 0.87 | 1.10 | -10 % | missed at ff_hot, pending |
-| wake_up | at most 5 us | 3.22 | 3.65 | 2.91 | 27 % | met |
-| active_current (tt only) | at most 260 uA | 176.1 | | | 32 % | met |
+| output_swing | at least 1.0 V | 1.180 | 1.181 | 1.178 | 18 % | met |
+| settling to 0.5 % FS into 2 pF, after 3.2 us of hold | at most 1 us | 1.30 | 0.85 | 1.13 | -30 % | missed at tt and ff_hot, pending |
+| wake_up | at most 5 us | 3.22 | 3.65 | 2.92 | 27 % | met |
+| active_current (tt only) | at most 260 uA | 176.2 | | | 32 % | met |
 | powerdown_current (ff_hot only) | at most 200 nA | | | 18.4 | 91 % | met |
 | npn_vce | at most 1.5 V | 0.90 | 0.80 | 0.99 | 34 % | met |
 | buffer_phase_margin (six cases) | at least 60 deg | 74.3 | 77.6 | 67.4 | 12 % | met |
 | gm_phase_margin (three cases) | at least 45 deg | 53.5 | 46.1 | 50.9 | 2 % | met |
+| aux_phase_margin: the VTOP regulator; the midpoint followers stay below unity gain | at least 45 deg | 62.1 | 70.5 | 54.0 | 20 % | met |
 | bias_startup | at least 0.9 | 0.997 | 0.997 | 0.997 | 11 % | met |
 | output_noise (stretch, tt only) | at most 1 mV rms | 0.99 | | | 1 % | met |
 | core_transfer, extracted core from held inputs | at most 3 % FS | 0.42 | 0.47 | 0.47 | 84 % | met |
+| logic_bench, logic_checks, logic_reset (Icarus) | 0 failures, 50 checks, 0 unknown | 0, 4417, 0 | | | | met |
+| logic_route, logic_slack_slow, logic_slack_fast (OpenROAD) | 0 violations, slacks of 0 ns | 0, 0.465 ns, 0.194 ns | | | | met |
 | model_agreement | at most 1 % FS | | | | | model not built, pending |
-| logic rows | | | | | | sequencer not built, pending |
 
-On the schematic core the mismatch bench gave 0.93 % FS on the same 30 seed numbers
-(`signoff sim --schematic` at commit 61c7c26). A second draw of 30 seeds (`--seed 2`) gave
-1.17 % FS on the extracted core and 1.04 % FS on the schematic, so the design sits near the
-limit on the schematic as well, and output_mismatch needs larger matched devices. The dim read (X = 2 % at X0 = 10 %) is the slowest read at every
-corner. The core bench's step from X = -5 mV, which a transconductor offset of that size would
-leave at the clamp, settles in 1.11, 1.13 and 1.15 us, and the vce bench shows the quad briefly
-leaving forward-active during the reads (highest VBC 0.46, 0.60 and 0.27 V at tt, ss_cold and
-ff_hot, settled VBC 0.23 V or less); both are in `signoff/pending`. The noise figure is an
-estimate: .noise of the held chain with the sampled kT/C of the 0.5 pF holds added.
+Sampling each pixel's reset with its select open, as the design review asked (row W3), moved the
+common offset that the holds leave on the transconductor inputs from about +1.6 to about +4.2 mV at
+X = 0. That cost the transfer sweep about 1.2 % FS at the dim point, lowered the swing's low end,
+and slowed the dark read (X = 0 after X = 0.8) to 1.30 us at tt, where it had taken 0.56 us. The
+design failure note "Dim-point offset after the corrected read sequence" has the measurement.
+Before the change the same benches gave transfer 0.96, 0.47 and 1.04 % FS, settling 0.88, 0.87
+and 1.10 us and function 1.04, 1.09 and 1.23 % FS (CI of commit 6bcc986). In the chain, all 100
+control edges that the sequencer drove lay within 3 ns of the sequence table at every corner.
+
+On the schematic core the mismatch bench gave 0.93 % FS on the same 30 seed numbers (`signoff
+sim --schematic` at commit 61c7c26), and a second draw of 30 seeds (`--seed 2`) gave 1.17 % FS on
+the extracted core and 1.04 % FS on the schematic, so output_mismatch needs larger matched
+devices. The core bench's step from X = -5 mV settles in 1.11, 1.13 and 1.15 us, and the vce bench
+shows the quad briefly leaving forward-active during the reads (highest VBC 0.46, 0.60 and 0.27 V
+at tt, ss_cold and ff_hot, settled VBC 0.23 V or less); both are in `signoff/pending`. The noise
+figure is an estimate: .noise of the held chain with the sampled kT/C of the 0.5 pF holds added.
 
 ## Layout
 
@@ -185,30 +195,37 @@ at every point. The settle bench at tt runs in about 3 minutes on it, where Magi
 had not finished after 20 minutes (design failure note "Column benches too slow on the extracted
 core").
 
-The crossings are in `doc/crossings.md`, run with the drawn core at commit 1ee454a: every figure
-is met at the four crossings, the transconductor loops with as little as 45.9 deg at slow and
-cold with the highest supply. The mismatch breakdown in `doc/mismatch_breakdown.md` was run on
-the schematic core at an earlier commit, which it names, and has not been rerun. The step-limit convergence of the transfer bench is in the design failure note
-"Transient stops after control edges".
+The crossings are in `doc/crossings.md`, run with the drawn core at commit 118ae24 (`make
+crossings`). Every figure is met at the four crossings that run the block benches, the
+transconductor loops with as little as 45.9 deg at slow and cold with the highest supply. At the
+hot slow-passive crossing (slow MOS and passives, 3.0 V, 105 C) settling took 1.016 us, over the
+limit, and is listed in `signoff/pending`. The mismatch breakdown in `doc/mismatch_breakdown.md`
+was run on the schematic core at an earlier commit, which it names, and has not been rerun. The
+step-limit convergence of the transfer bench is in the design failure note "Transient stops after
+control edges".
 
 Each bench's wall time in that run, from its run folders (`scripts/bench_times.py`), with
-several benches side by side on 8 cores:
+several benches side by side on 8 cores. The chain costs about three times its PWL-driven form
+(202 s a corner in the CI of commit 6bcc986), because every edge of the sequencer's clock is a
+breakpoint (design failure note "Chain stops at the sequencer's edges").
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| transfer | 653 s | 648 s | 614 s |
-| mismatch | 2362 s in 30 runs | | |
-| vce | 274 s | 261 s | 279 s |
-| stability | 197 s | 247 s | 249 s |
-| chain | 202 s | 197 s | 187 s |
-| settle | 185 s | 193 s | 187 s |
-| wake | 141 s | 160 s | 142 s |
-| swing | 123 s | 136 s | 120 s |
-| supply | 124 s | | |
-| startup | 15 s | 14 s | 11 s |
+| mismatch | 2892 s in 30 runs | | |
+| transfer | 826 s | 842 s | 774 s |
+| chain | 675 s | 673 s | 651 s |
+| vce | 385 s | 387 s | 377 s |
+| stability | 346 s | 374 s | 333 s |
+| settle | 243 s | 265 s | 228 s |
+| wake | 175 s | 201 s | 167 s |
+| swing | 165 s | 191 s | 156 s |
+| seq_flow | 189 s | | |
+| supply | 144 s | | |
+| startup | 16 s | 19 s | 13 s |
+| pdown | | | 16 s |
 | noise | 6 s | | |
-| pdown | | | 14 s |
-| core (ferla_core.toml) | 83 s | 84 s | 77 s |
+| seq_bench | 1 s | | |
+| core (ferla_core.toml) | 101 s | 98 s | 98 s |
 
 ## Using it
 
