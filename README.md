@@ -162,8 +162,8 @@ each X0. Margin is the distance to the limit at the worst corner, as a share of 
 
 Sampling each pixel's reset with its select open, as the design review asked (row W3), moved the
 common offset that the holds leave on the transconductor inputs from about +1.6 to about +4.2 mV at
-X = 0. That cost the transfer sweep about 1.2 % FS at the dim point, lowered the swing's low end,
-and slowed the dark read (X = 0 after X = 0.8) to 1.30 us at tt, where it had taken 0.56 us. The
+X = 0. That raised the transfer sweep's worst point, X = 2 % at X0 = 10 %, to 2.11 % FS at tt,
+lowered the swing's low end, and slowed the dark read (X = 0 after X = 0.8) to 1.30 us at tt, where it had taken 0.56 us. The
 design failure note "Dim-point offset after the corrected read sequence" has the measurement.
 Before the change the same benches gave transfer 0.96, 0.47 and 1.04 % FS, settling 0.88, 0.87
 and 1.10 us and function 1.04, 1.09 and 1.23 % FS (CI of commit 6bcc986). In the chain, all 100
