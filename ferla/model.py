@@ -183,9 +183,9 @@ def sampled_noise(part, x, x0):
 def output_noise(part, freq, density, x, x0, low=1.0, high=10e6):
     """Rms output noise: the held chain's .noise density over low to high, with the sampled terms."""
     freq, density = np.asarray(freq, dtype=float), np.asarray(density, dtype=float)
-    inside = (freq >= low) & (freq <= high)
-    if np.count_nonzero(inside) < 2:
+    if freq.size < 2 or freq[0] > low * 1.001 or freq[-1] < high * 0.999:
         raise ModelError(f"the noise record does not cover {low:g} to {high:g} Hz")
+    inside = (freq >= low) & (freq <= high)
     electronic = math.sqrt(float(np.trapezoid(density[inside] ** 2, freq[inside])))
     return electronic, math.sqrt(sampled_noise(part, x, x0))
 
