@@ -86,6 +86,13 @@ $(FLOW_GDS):
 flow-png: $(FLOW_GDS)
 	$(LAYOUT_PYTHON) scripts/layout_png.py $(FLOW_GDS) doc/ferla_seq.png --width 560
 
+# datasheet curves in doc/ from a sign-off run folder: make datasheet-plots RUN=... RUN_NAME="..."
+.PHONY: datasheet-plots
+RUN ?= build/signoff/ferla
+RUN_NAME ?= run $(RUN)
+datasheet-plots:
+	$(PYTHON) scripts/datasheet_plots.py $(RUN) doc --name "$(RUN_NAME)"
+
 # every check of the configuration
 signoff: controls merged cosim
 	signoff run $(CONFIG)

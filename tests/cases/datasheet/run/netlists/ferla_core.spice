@@ -1,0 +1,1 @@
+* ferla_core, extracted by the project (test stand-in, no devices)
