@@ -1,0 +1,246 @@
+# FERLA datasheet
+
+FERLA is one column slice of a local tone-mapping readout for an HDR image sensor in IHP SG13G2. It
+reads a pixel's double-sampled value X and the mean X0 of the pixel's 2x2 block, and hands your ADC
+
+    Vout = VOREF + VFS * X/(X + X0),   VOREF = 1.2 V,  VFS = 1.2 V
+
+so that Y = X/(X+X0), the Michaelis-Menten law of retinal adaptation, spans 1.2 V of output. A
+four-transistor npn13G2 translinear loop does the division. Because it forms a ratio, the gains of
+the holds and of the X and X0 transconductors cancel, and the output scale rests on a ratio of
+matched rppd resistors. The macro runs from 3.0 to 3.6 V and from -40 to 105 C, sleeps between
+frames and wakes in a fixed time.
+
+The slice holds four 3T pixels with a blind averaging node, eight sample-and-hold cells (one per
+read for the pixel and one for the block mean), the divider core with its three rppd-degenerated
+transconductors, a two-stage Miller output buffer, a beta-multiplier bias with power-down, and the
+level shifters of its 1.2 V controls.
+
+## Using the macro
+
+You feed the macro from VDD and the four references, and drive its 28 control inputs from the
+sequencer in `rtl/ferla_seq.sv` or from your own logic that keeps the same timing. Pull EN low (or
+leave VDDD absent) and the macro powers down with every switch open. Each frame wakes the macro,
+freezes the exposure, samples the block mean once and reads the four pixels in turn. OUT carries
+each read to the ADC, which samples it 1 us after the read's crowbar edge.
+
+The sequencer runs from a 50 MHz clock. A rising edge on `expose_req` resets both pixel rows for
+1 us, which starts the exposure. A rising edge on `frame_req` raises EN, freezes the pixels exactly
+5 us later and runs the mean's samples and the four reads, ending 14 us after EN rose. A request is
+taken only while the sequencer is idle, and both requests must be synchronous to `clk`. If both rise
+in the same cycle, the frame is started.
+
+To build and check the macro you need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice with d_cosim,
+Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts, Python 3 with numpy, scipy,
+matplotlib and pytest, and the `signoff` tool. `make sim BENCH=NAME CORNER=tt` runs one bench at one
+corner, and `bash .ci/run` runs everything that CI runs. Only a last line of `SIGNOFF PASS` from
+`signoff run` means signed off.
+
+## Pins
+
+| pin | direction | level | use |
+|---|---|---|---|
+| VDD, VSS | supply | 3.0 to 3.6 V | analog supply and ground |
+| VDDD | supply | 1.08 to 1.32 V | logic supply of the level shifters, may be absent |
+| VCM | input | 1.4 V | clamp level of the holds and the transconductor inputs, gates of the midpoint followers |
+| VREFP, VREFN | input | 1.8 V, 1.0 V | reference input of the Iref transconductor, gate loads only |
+| VOREF | input | 1.2 V | output reference, held on the summing node by the buffer, gate load only |
+| OUT | output | 1.2 to 2.4 V | to the ADC's 2 pF sampling capacitor |
+| pd00, pd01, pd10, pd11 | analog | | photodiode nodes |
+| cola, colb, colavg | analog | | column lines, brought out for test |
+| EN | input | 1.2 V logic | high to operate, low powers the macro down |
+| frz shr rst0 rst1 rstb sel0 sel1 selb | input | 1.2 V logic | pixel controls |
+| s0 s1 zs0 zs1 r zr | input | 1.2 V logic | signal and reset samples of the pixel holds |
+| c00 c01 c10 c11 o00 o01 o10 o11 | input | 1.2 V logic | crowbar and select of hold k, for both its pixel hold and its mean hold |
+| zo | input | 1.2 V logic | clamp of the transconductor inputs to VCM |
+| sa zsa ra zra | input | 1.2 V logic | signal and reset samples of the mean holds |
+
+Every control input sees only NMOS gates and sources. A low input, or VDDD absent, gives the safe
+state (switches open, EN low), which a weak pull-up and an unequal latch in each level shifter hold
+while VDD ramps.
+
+## Operating conditions
+
+| quantity | min | typical | max | unit |
+|---|---|---|---|---|
+| VDD | 3.0 | 3.3 | 3.6 | V |
+| junction temperature | -40 | 27 | 105 | C |
+| VDDD | 1.08 | 1.2 | 1.32 | V |
+| VCM | | 1.4 | | V |
+| VREFP, VREFN, VOREF | | 1.8, 1.0, 1.2 | | V |
+| X and X0 on the column (0 to 100% of full scale) | 0 | | 0.8 | V |
+| OUT load, the ADC's sampling capacitor | | 2 | | pF |
+| sequencer clock | | 50 | | MHz |
+
+The PMOS wells of the clamp switches sit at VDD, so VCM must never be driven more than about 0.3 V
+above VDD. Bring VCM up with or after VDD, and take it down first. Your ADC's sampling capacitor
+should hold its previous sample between conversions. One that starts from 0 V pulls OUT down by
+charge sharing when its switch closes, and CF carries that kick to the summing node.
+
+The figures in this datasheet come from three sign-off corners.
+
+| corner | MOS | rppd, MIM, npn | VDD | temperature | VDDD |
+|---|---|---|---|---|---|
+| tt | typical | typical | 3.3 V | 27 C | 1.2 V |
+| ss_cold | slow | worst case (wcs) | 3.0 V | -40 C | 1.08 V |
+| ff_hot | fast | best case (bcs) | 3.6 V | 105 C | 1.32 V |
+
+## Read sequence
+
+The pixels are reset with their MIMs connected, and the macro may sleep through the exposure. EN
+rises 5 us before the freeze. The signals of row 1 and then row 0 are sampled onto their holds. The
+freeze opens the MIM switches, the four MIMs are shorted onto the blind node, and the mean is
+sampled onto all four mean holds at once. The mean is then reset with the MIMs still shorted, and
+its reset level is sampled. Times below are from the freeze, as the sequencer runs them.
+
+| step | controls | from the freeze |
+|---|---|---|
+| wake-up | EN rises | -5 us |
+| row 1 signal sample | sel1 -460 to -240 ns, s1 to -280 ns, zs1 to -320 ns | -460 ns |
+| row 0 signal sample | sel0 -200 to +20 ns, s0 to -20 ns, zs0 to -60 ns | -200 ns |
+| freeze | frz high to 940 ns | 0 |
+| share the MIMs | shr 20 to 900 ns, selb 40 to 860 ns | 20 ns |
+| mean sample | sa 40 to 440 ns, zsa 40 to 400 ns | 40 ns |
+| mean reset and its sample | rstb 460 to 560 ns, zra 620 to 780 ns, ra 620 to 800 ns | 460 ns |
+| reads of pixels 00, 01, 10, 11 | one read each, table below | 1, 3, 5 and 7 us |
+| power-down | EN falls | 9 us |
+
+Each read k resets its pixel's row and samples the reset level onto pixel hold k with the hold's
+select open, top plate first. Then the select closes on pixel hold k and mean hold k, the input
+clamp lets go 20 ns later, and 20 ns after that both crowbars close on one edge. That puts
+VCM +- X/2 and VCM +- X0/2 on the transconductors. Pixels 00 and 01 are in row 0, pixels 10 and 11
+in row 1. One read, from its start tr:
+
+| control | high from | to |
+|---|---|---|
+| rst0 or rst1 (the pixel's row) | tr | tr + 100 ns |
+| sel0 or sel1 (the pixel's row) | tr | tr + 400 ns |
+| zr (reset hold's top plate to VCM) | tr + 160 ns | tr + 320 ns |
+| r (reset hold's bottom plate to the column) | tr + 160 ns | tr + 340 ns |
+| o00 to o11 (select of hold k) | tr + 360 ns | tr + 1500 ns |
+| zo (input clamp) | from the previous read | tr + 380 ns, and again from tr + 1520 ns |
+| c00 to c11 (crowbar of hold k) | tr + 400 ns | tr + 1500 ns |
+| ADC sampling switch | tr + 400 ns | tr + 1400 ns |
+
+Whenever no hold is selected, the transconductor inputs stay clamped to VCM, so the transconductors
+idle at X = 0 and a read never starts from an open input. Every edge lies on a 20 ns grid, and two
+edges of different controls are either at the same instant or at least 20 ns apart. If you drive
+the controls from your own logic, keep both rules.
+
+## Results
+
+The table below holds the figures of the clean-clone CI of commit c279d8f, one whole `.ci/run` in
+a clean clone with an empty HOME. `scripts/datasheet_table.py` printed it from that run's figures
+and the specification's limits.
+Margin is the distance to the limit at the worst corner, as a share of the limit (in the unit for
+a count or a zero limit). A row with its own corners or with mismatch samples is measured at those
+corners only.
+
+| row | limit | tt | ss_cold | ff_hot | netlist | margin | status |
+|---|---|---|---|---|---|---|---|
+| transfer_error | at most 3 % FS | 2.114 | 1.407 | 2.366 | schematic | 21 % | met |
+| output_mismatch (sigma of 30 samples) | at most 1 % FS | 1.356 |  |  | schematic | -36 % | missed, pending |
+| output_swing | at least 1 V | 1.18 | 1.181 | 1.178 | schematic | 18 % | met |
+| settling | at most 1 us | 1.299 | 0.8452 | 1.131 | schematic | -30 % | missed at tt and ff_hot, pending |
+| wake_up | at most 5 us | 3.218 | 3.649 | 2.918 | schematic | 27 % | met |
+| active_current | at most 260 uA | 176.2 |  |  | schematic | 32 % | met |
+| powerdown_current | at most 200 nA |  |  | 18.44 | schematic | 91 % | met |
+| npn_vce | at most 1.5 V | 0.897 | 0.7995 | 0.9865 | schematic | 34 % | met |
+| output_noise | at most 1 mV rms | 0.9917 |  |  | schematic | 1 % | met, stretch |
+| model_agreement | at most 1 % FS |  |  |  |  |  | not measured, pending |
+| function_typical | at most 3 % FS | 1.52 |  |  | schematic | 49 % | met |
+| function_corners | at most 3 % FS | 1.52 | 1.425 | 2.046 | schematic | 32 % | met |
+| buffer_phase_margin | at least 60 deg | 74.34 | 77.65 | 67.42 | schematic | 12 % | met |
+| gm_phase_margin | at least 45 deg | 53.5 | 46.1 | 50.89 | schematic | 2 % | met |
+| aux_phase_margin | at least 45 deg | 62.09 | 70.46 | 53.98 | schematic | 20 % | met |
+| bias_startup | at least 0.9 ratio | 0.9972 | 0.9968 | 0.9967 | schematic | 11 % | met |
+| logic_bench | at most 0 count | 0 |  |  | configured | 0 count | met |
+| logic_checks | at least 50 count | 4417 |  |  | configured | 4367 count | met |
+| logic_reset | at most 0 count | 0 |  |  | configured | 0 count | met |
+| logic_route | at most 0 count | 0 |  |  | configured | 0 count | met |
+| logic_slack_slow | at least 0 ns | 0.4652 |  |  | configured | 0.4652 ns | met |
+| logic_slack_fast | at least 0 ns | 0.1943 |  |  | configured | 0.1943 ns | met |
+
+The netlist column is signoff's own label. In this run ferla_core was simulated from its drawn
+layout, extracted by Magic and merged by `make merged`, and the other five blocks (ferla_ctrl,
+ferla_bias, ferla_pixels, ferla_sh and ferla_buffer) from their schematics, which the run's report
+lists as simulated with no layout extracted. signoff labels these transistor rows "schematic".
+"configured" marks the logic rows, whose figures the project's own command benches print. The
+chain ran the sequencer itself through d_cosim. The noise figure is an estimate, from .noise of the
+held chain with the sampled kT/C of the 0.5 pF holds added. That run ended in SIGNOFF OPEN, so the
+macro is not signed off.
+
+### Missed rows
+
+These rows are missed, with their figures:
+
+- settling is missed at tt (1.30 us) and ff_hot (1.13 us) against 1 us, and met at ss_cold
+  (0.85 us). At tt and ff_hot the slowest read is the dark read (X = 0 after X = 0.8, X0 = 20%),
+  because the read sequence leaves X about +4 mV at X = 0. At ss_cold it is the dim read
+  (X = 2% at X0 = 10%), which also takes 1.09 us at ff_hot.
+- output_mismatch is missed: 1.36% FS sigma over seeds 1 to 30 at tt against 1% FS, with seed 20
+  reading 4.4% FS above the mean. It needs larger matched devices.
+- model_agreement has no figure in this run.
+
+The pending list holds four more items, measured in other runs:
+
+- A step of the held X input from -5 mV to X = 2% at X0 = 10% settles in 1.11, 1.13 and 1.15 us at
+  tt, ss_cold and ff_hot on the extracted core (CI of commit 6bcc986), over 1 us.
+- The npn quad briefly leaves forward-active during the reads, with the highest VBC 0.46, 0.60 and
+  0.27 V at tt, ss_cold and ff_hot (CI of commit 6bcc986). Once each read has settled, VBC stays at
+  0.23 V or less.
+- At X = 2% and X0 = 10% the output's mismatch sigma is 3.56% FS over 16 seeds at tt on the
+  extracted core, with 9 of 16 draws more than 3% FS off the law (review of release 0.2).
+- At the hot slow-passive crossing (slow MOS and passives, 3.0 V, 105 C) settling takes 1.016 us,
+  over 1 us (`make crossings` at commit 118ae24).
+
+## Curves
+
+The transfer sweep at tt against the ideal law at each X0, from the transfer bench of the
+clean-clone CI of commit c279d8f (transistors, core extracted):
+
+![Vout against X at X0 = 10, 30 and 60% FS, tt](transfer_tt.png)
+
+The transfer error at every corner, from the same run's transfer bench, with the 3% FS limit. The
+worst point at each corner is X = 2% at X0 = 10%:
+
+![Transfer error against X at three X0 values and three corners](transfer_error.png)
+
+Settling into 2 pF behind the ADC's sampling switch, from the same run's settle bench. Each corner
+shows its slowest read from the crowbar edge, over the 3.2 us hold, with the 0.5% FS band about
+the value at the end of the hold. The vertical lines mark each corner's settling time:
+
+![OUT around the slowest read of each corner](settling.png)
+
+Wake-up from power-down, from the same run's wake bench. Each corner shows its slowest wake from
+the EN edge, bias start-up included, with the 0.5% FS band about the value 8 us after the edge:
+
+![OUT from the EN edge at each corner](wake.png)
+
+The output at X = X0 = 30% FS over the 30 mismatch seeds at tt, from the same run's mismatch
+bench, with the mean, the sigma and the ideal value (the law at the held X and X0, averaged over
+the seeds):
+
+![Histogram of the output over 30 mismatch seeds](mismatch.png)
+
+The electronic output noise density of the held chain at X = X0 = 30% FS at tt, from the same
+run's noise bench. The row's figure adds the sampled kT/C, which is not in this density:
+
+![Output noise density](noise.png)
+
+The drawn ferla_core, with the npn quad common-centroid in a ring of dummies. The picture was drawn
+by `make layout-png` and committed at commit 6bcc986. The layout script has not changed since, so
+it shows the layout that the CI run of c279d8f built and extracted:
+
+![ferla_core layout](ferla_core.png)
+
+The routed sequencer, drawn by `make flow-png` from the final GDS of a `make flow` run and
+committed at commit 932fc41. It was not redrawn from the CI run of c279d8f, whose own flow run gave
+the logic rows above:
+
+![Routed sequencer](ferla_seq.png)
+
+To redraw the curves and the table from another run, give its folder and name:
+
+    make datasheet-plots RUN=build/signoff/ferla RUN_NAME="CI of commit abc1234"
+    python3 scripts/datasheet_table.py build/signoff/ferla
