@@ -5,7 +5,7 @@ CORNER ?= tt
 # the layout scripts need KLayout's Python module and gdstk
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all tables controls cosim sim main test check seq layout merged layout-png signoff lock reference crossings breakdown clean
+.PHONY: all tables controls cosim sim main test check seq layout merged layout-png signoff lock reference crossings breakdown scene clean
 
 all: controls test
 
@@ -108,3 +108,9 @@ crossings: controls merged
 JOBS ?= 3
 breakdown:
 	$(PYTHON) scripts/breakdown.py --jobs $(JOBS) --record doc/mismatch_breakdown.md
+
+# the synthetic scene through each corner's fitted model: make scene MODELS="a/model.json b/model.json"
+MODELS ?= build/signoff/ferla/spec/model/*/model.json
+SOURCE ?=
+scene:
+	$(PYTHON) scripts/scene.py --render --scene tests/cases/scene.csv --models $(MODELS) --png doc/scene.png $(if $(SOURCE),--source "$(SOURCE)")
