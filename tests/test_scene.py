@@ -98,12 +98,19 @@ def test_ideal_part_gives_the_law():
 
 def test_each_block_column_is_read_by_its_own_part():
     x = np.full((2, 6), 0.2)
-    shifted = dataclasses.replace(ideal_part(), buffer=model.Buffer(offset=0.012))
-    vout = scene.render([ideal_part(), shifted, ideal_part()], x)
-    assert vout[:, [0, 1, 4, 5]] == pytest.approx(np.full((2, 4), 1.8), abs=1e-9)
-    assert vout[:, [2, 3]] == pytest.approx(np.full((2, 2), 1.812), abs=1e-9)
+    shifts = (0.012, 0.0, -0.006)
+    parts = [dataclasses.replace(ideal_part(), buffer=model.Buffer(offset=shift)) for shift in shifts]
+    vout = scene.render(parts, x)
+    assert vout == pytest.approx(np.array([[1.812, 1.812, 1.8, 1.8, 1.794, 1.794]] * 2), abs=1e-9)
     with pytest.raises(scene.SceneError):
         scene.render([ideal_part()] * 2, x)
+
+
+def test_scene_values_pass_through_the_holds():
+    x = np.array([[0.1, 0.3], [0.2, 0.2]])
+    halved = dataclasses.replace(ideal_part(), x_hold=model.Hold(gain=0.5))
+    vout = scene.render([halved], x)
+    assert vout == pytest.approx(law(0.5 * x, 0.2), abs=1e-9)
 
 
 def test_fixed_seeds_give_the_same_render_twice(tmp_path):
