@@ -30,11 +30,16 @@ build/cosim/ferla_seq_cosim.so: rtl/ferla_seq.sv benches/ferla_seq_cosim.v
 sim: controls merged cosim
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# the main job: the chain and the transfer sweep at tt, and the transfer plot
+# the main job: the chain and the transfer sweep at tt side by side, and the transfer plot in build/main
 main: controls merged cosim
-	signoff sim $(CONFIG) chain --corner tt
-	signoff sim $(CONFIG) transfer --corner tt
-	$(PYTHON) scripts/plot_transfer.py build/signoff/ferla.sim.transfer/spec/transfer/tt doc/transfer_tt.png
+	mkdir -p build/main
+	@echo "main: chain and transfer at tt, side by side (about 15 minutes)"
+	@signoff sim $(CONFIG) chain --corner tt --out build/main/chain > build/main/chain.log 2>&1 & chain=$$!; \
+	signoff sim $(CONFIG) transfer --corner tt --out build/main/transfer > build/main/transfer.log 2>&1 & transfer=$$!; \
+	wait $$chain; chain_status=$$?; wait $$transfer; transfer_status=$$?; \
+	cat build/main/chain.log build/main/transfer.log; \
+	test $$chain_status -eq 0 && test $$transfer_status -eq 0
+	$(PYTHON) scripts/plot_transfer.py build/main/transfer/spec/transfer/tt build/main/transfer_tt.png
 
 # unit tests of the measurement code
 test:

@@ -8,7 +8,7 @@ Xbias vbn vbp vtop vtop en_h en_l vdd vss ferla_bias
 
 * The holds are in their hold state, so ngspice's .noise of the loops joined at
 * their breaks gives the electronic noise; the post step adds the sampled kT/C
-* of the 200 fF signal and reset caps of both holds. This is an estimate.
+* of the 0.5 pF signal and reset caps of both holds. This is an estimate.
 .param xh=0.3 x0h=0.3
 
 .control

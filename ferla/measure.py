@@ -119,6 +119,8 @@ def settle_time(t, v, edge, end, band, hold=0.1):
     final = value_at(t, v, end)
     inside = (t >= edge) & (t <= end)
     times = t[inside]
+    if times.size < 2:
+        raise MeasureError(f"{times.size} samples from {edge:g} to {end:g} s, too few to judge settling")
     outside = np.abs(v[inside] - final) > band
     if not outside.any():
         return 0.0

@@ -69,6 +69,12 @@ def test_settle_time_fails_when_still_moving():
         measure.settle_time(t, t, 2e-6, 5e-6, 1e-3)
 
 
+def test_settle_time_fails_on_a_window_without_samples():
+    t = np.array([0.0, 1e-6, 6e-6])
+    with pytest.raises(measure.MeasureError, match="too few"):
+        measure.settle_time(t, np.ones(3), 1.5e-6, 5.5e-6, 1e-3)
+
+
 def test_settle_time_waits_for_a_slow_tail():
     # fast part to within 1%, then a 1% tail of 1 us that leaves the 0.5% band late
     t = np.linspace(0, 5e-6, 50001)
