@@ -84,7 +84,7 @@ class Part:
     vref: float = VREF
 
     def iref(self):
-        return float(self.reference.current(self.vref))
+        return self.reference.current(self.vref)
 
     def output(self, x, x0, holds=False):
         """Vout for inputs X and X0 in volts: at the transconductors, or at the column with holds=True."""
@@ -105,16 +105,30 @@ class Part:
 
     @classmethod
     def from_json(cls, text):
+        """A part from to_json's text; every term must be a finite number."""
+        def number(value):
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise TypeError(f"{value!r} is not a finite number")
+            return float(value)
+
         try:
             data = json.loads(text)
-            parts = {name: kind(**data.pop(name)) for name, kind in
-                     (("x_cell", Cell), ("x0_cell", Cell), ("reference", Cell), ("buffer", Buffer),
-                      ("x_hold", Hold), ("x0_hold", Hold))}
+            parts = {name: kind(**{key: number(value) for key, value in data.pop(name).items()})
+                     for name, kind in (("x_cell", Cell), ("x0_cell", Cell), ("reference", Cell),
+                                        ("buffer", Buffer), ("x_hold", Hold), ("x0_hold", Hold))}
             quad = data.pop("quad")
-            parts["quad"] = Quad(beta=quad["beta"], areas=tuple(quad["areas"]))
-            return cls(**data, **parts)
+            areas = tuple(number(value) for value in quad["areas"])
+            if len(areas) != 4:
+                raise TypeError(f"{len(areas)} quad areas, expected 4")
+            parts["quad"] = Quad(beta=number(quad["beta"]), areas=areas)
+            corner = data.pop("corner")
+            if not isinstance(corner, str):
+                raise TypeError(f"corner {corner!r} is not a name")
+            part = cls(corner=corner, **{key: number(value) for key, value in data.items()}, **parts)
         except (ValueError, KeyError, TypeError, AttributeError) as error:
             raise ModelError(f"garbled model parameters ({error})") from None
+        refuse(part)
+        return part
 
 
 # Mismatch, one sigma. The npn13G2 unit draws its area at 10% whatever its Nx, and a quad
@@ -132,9 +146,9 @@ BUFFER_OFFSET = 2.3e-3
 LOAD_RATIO = 0.0012
 
 
-def draw(part, rng):
-    """The same part with one draw of its mismatch."""
-    normal = lambda sigma: float(rng.normal(0.0, sigma))
+def draw(part, rng, size=None):
+    """The same part with one draw of its mismatch, or with size draws at once as arrays."""
+    normal = lambda sigma: rng.normal(0.0, sigma, size)
     areas = tuple(1.0 + normal(NPN_UNIT_AREA / math.sqrt(QUAD_UNITS)) for _ in range(4))
 
     def cell(nominal):
@@ -152,8 +166,7 @@ def draw(part, rng):
 
 def output_sigma(part, x, x0, draws=4000, seed=1):
     """Sigma of Vout over mismatch draws, in % of VFS."""
-    rng = np.random.default_rng(seed)
-    values = np.array([float(draw(part, rng).output(x, x0)) for _ in range(draws)])
+    values = draw(part, np.random.default_rng(seed), draws).output(x, x0)
     return float(np.std(values, ddof=1) / VFS * 100.0)
 
 

@@ -16,11 +16,56 @@ BENCHES = os.path.join(ROOT, "benches")
 
 # the transfer grid: X in % of full scale at each X0
 GRID = {0.3: (2, 5, 10, 20, 40, 70, 100), 0.6: (2, 5, 10, 20, 40, 70, 100), 0.1: (2, 5, 10, 15, 20, 30, 40)}
-HELD = {0.3: "held_30.txt", 0.6: "held_60.txt", 0.1: "held_10.txt"}
 SWEEP = ["v", "top", "out", "sum", "voref"]
+OFF = -0.1 * model.FULL_SCALE
+MOVE_STEPS = 8
 
 # mismatch figures printed beside the mismatch bench's
 SIGMA_POINTS = ((0.3, 0.3), (0.02, 0.1))
+
+
+def path():
+    """(tag, X, X0) of every step of the blocks deck's sweep, in volts.
+
+    The held chain runs over the transfer grid in 1% steps first, with both cells on.
+    Then X0 turns off for the reference cell (X at full scale) and the X cell's sweep,
+    which runs down from full scale. The X0 cell's sweep runs down too, with X off, and
+    the path ends with both cells off for the base current. A cell that turns on from
+    off makes the sweep fall back to gmin stepping, so the path does that only once.
+    Steps tagged 'move' join the segments."""
+    fs = model.FULL_SCALE
+    segments = []
+    for x0, top in ((0.3, 100), (0.6, 100), (0.1, 40)):
+        x = np.round(np.arange(2, top + 1) * 0.01 * fs, 9)
+        segments.append((f"held_{round(x0 * 100)}", x, np.full(x.size, x0 * fs)))
+    segments += [("ref", np.array([fs]), np.array([OFF])),
+                 ("gm_x", np.round(np.arange(50, 0, -1) * 0.02 * fs, 9), np.full(50, OFF)),
+                 ("gm_x0", np.full(50, OFF), np.round(np.arange(50, 0, -1) * 0.02 * fs, 9)),
+                 ("off", np.array([OFF]), np.array([OFF]))]
+    steps = []
+    for tag, x, x0 in segments:
+        if steps:
+            _, x_from, x0_from = steps[-1]
+            for share in np.arange(1, MOVE_STEPS) / MOVE_STEPS:
+                steps.append(("move", x_from + (x[0] - x_from) * share, x0_from + (x0[0] - x0_from) * share))
+        steps += [(tag, float(a), float(b)) for a, b in zip(x, x0)]
+    return steps
+
+
+def path_include(steps):
+    """The path as piecewise-linear sources of X and X0 on the sweep variable, and the
+    steps that the deck's control block needs."""
+    noise = next(index for index, (tag, x, x0) in enumerate(steps)
+                 if tag == "held_30" and abs(x - 0.3 * model.FULL_SCALE) < 1e-9)
+    lines = ["* X and X0 along the model bench's path, written by ferla/model_bench.py"]
+    for node, column in (("xd", 1), ("x0d", 2)):
+        pairs = [f"{index}, {step[column]:.9g}" for index, step in enumerate(steps)]
+        lines.append(f"B{node} {node} 0 V = pwl(v(path),")
+        lines += ["+ " + ", ".join(pairs[start:start + 8]) + ("," if start + 8 < len(pairs) else ")")
+                  for start in range(0, len(pairs), 8)]
+    reference = next(index for index, (tag, _, _) in enumerate(steps) if tag == "ref")
+    lines.append(f".csparam noise_step={noise} reference_step={reference} last_step={len(steps) - 1}")
+    return "\n".join(lines) + "\n"
 
 
 class BenchError(Exception):
@@ -55,7 +100,7 @@ def spiceinit(folder):
 
 
 def run(folder, name, env, held_core=True):
-    """Write one block bench's deck around its body in benches/model, and run it."""
+    """Write one deck around its body in benches/model, and run it."""
     includes = [env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]]
     if held_core:
         includes.append(os.path.join(BENCHES, "core.inc"))
@@ -71,41 +116,54 @@ def run(folder, name, env, held_core=True):
         handle.write(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError(f"{name}: ngspice exited {result.returncode} (see {name}.log)")
-    errors = [line for line in result.stdout.splitlines() if line.startswith("Error")]
+    errors = [line for line in (result.stdout + result.stderr).splitlines() if line.startswith("Error")]
     if errors:
         raise BenchError(f"{name}: {errors[0]} (see {name}.log)")
 
 
-def sweep(folder, name):
-    table = measure.read_table(os.path.join(folder, name), SWEEP)
-    return {key: table[key] for key in SWEEP}
+def records(folder, steps):
+    """Every block bench's record, each required, and the held chain's points.
 
-
-def records(folder):
-    """Every block bench's record, each required."""
+    Returns the model's records and, per X0 of the grid, an array of (X, X0, Vout) rows."""
     strings = measure.read_values(os.path.join(folder, "resistors.txt"),
                                   ["string_x", "string_x0", "string_ref", "load"])
-    off = measure.read_values(os.path.join(folder, "off.txt"), ["i(vtop)"])["i(vtop)"]
-    return {"strings": {"x_cell": strings["string_x"], "x0_cell": strings["string_x0"],
-                        "reference": strings["string_ref"], "load": strings["load"]},
-            "off": off, "gm_x": sweep(folder, "gm_x.txt"), "gm_x0": sweep(folder, "gm_x0.txt"),
-            "ref": sweep(folder, "ref.txt")}
+    table = measure.read_table(os.path.join(folder, "path.txt"), ["x", "x0", "top", "out", "sum", "voref"])
+    if table["x"].size != len(steps):
+        raise measure.MeasureError(f"path.txt: {table['x'].size} steps, expected {len(steps)}")
+    tags = np.array([tag for tag, _, _ in steps])
+    wanted = np.array([[x, x0] for _, x, x0 in steps])
+    if np.max(np.abs(np.column_stack([table["x"], table["x0"]]) - wanted)) > 1e-6:
+        raise measure.MeasureError("path.txt: X or X0 off the path")
+
+    def rows(tag, volts):
+        where = tags == tag
+        return {"v": table[volts][where], "top": table["top"][where], "out": table["out"][where],
+                "sum": table["sum"][where], "voref": table["voref"][where]}
+
+    low = measure.read_values(os.path.join(folder, "reference.txt"),
+                              ["ref_v", "ref_top", "ref_out", "ref_sum", "ref_voref"])
+    last = rows("ref", "x")
+    ref = {"v": np.array([low["ref_v"], model.VREF]),
+           **{key: np.array([low[f"ref_{key}"], last[key][0]]) for key in ("top", "out", "sum", "voref")}}
+    found = {"strings": {"x_cell": strings["string_x"], "x0_cell": strings["string_x0"],
+                         "reference": strings["string_ref"], "load": strings["load"]},
+             "off": float(table["top"][tags == "off"][0]), "gm_x": rows("gm_x", "x"),
+             "gm_x0": rows("gm_x0", "x0"), "ref": ref}
+    held = {x0: np.column_stack([table[name][tags == f"held_{round(x0 * 100)}"] for name in ("x", "x0", "out")])
+            for x0 in GRID}
+    return found, held
 
 
-def grid_points(folder):
-    """The held chain's X, X0 and Vout at every transfer grid point, and over the whole 1% sweeps."""
-    points, sweeps = [], []
-    for x0, name in HELD.items():
-        table = measure.read_table(os.path.join(folder, name), ["x", "x0", "out"])
-        sweeps.append(np.column_stack([table["x"], table["x0"], table["out"]]))
-        if np.any(np.abs(table["x0"] - x0 * model.FULL_SCALE) > 1e-6):
-            raise measure.MeasureError(f"{name}: X0 is not {x0 * 100:g}% of full scale")
-        for percent in GRID[x0]:
-            where = np.flatnonzero(np.abs(table["x"] - percent / 100 * model.FULL_SCALE) < 1e-6)
+def grid_points(held):
+    """The held chain's (X, X0, Vout) at every transfer grid point."""
+    points = []
+    for x0, percents in GRID.items():
+        for percent in percents:
+            where = np.flatnonzero(np.abs(held[x0][:, 0] - percent / 100 * model.FULL_SCALE) < 1e-6)
             if where.size != 1:
-                raise measure.MeasureError(f"{name}: no point at X = {percent}%")
-            points.append((table["x"][where[0]], table["x0"][where[0]], table["out"][where[0]]))
-    return np.array(points), np.vstack(sweeps)
+                raise measure.MeasureError(f"the held chain has no point at X = {percent}%, X0 = {x0 * 100:g}%")
+            points.append(held[x0][where[0]])
+    return np.array(points)
 
 
 def agreement(part, points):
@@ -123,11 +181,13 @@ def main():
         folder = env["SIGNOFF_DIR"]
         spiceinit(folder)
         run(folder, "resistors", env, held_core=False)
-        run(folder, "cells", env)
-        run(folder, "held", env)
+        steps = path()
+        with open(os.path.join(folder, "path.inc"), "w") as handle:
+            handle.write(path_include(steps))
+        run(folder, "blocks", env)
 
         # fit the model from the block benches
-        found = records(folder)
+        found, held = records(folder, steps)
         part = model.fit(env["SIGNOFF_CORNER"], env["SIGNOFF_TEMP"], found["strings"], found["off"],
                          found["gm_x"], found["gm_x0"], found["ref"])
         with open(os.path.join(folder, "model.json"), "w") as handle:
@@ -139,11 +199,12 @@ def main():
               f"buffer offset {part.buffer.offset * 1e3:+.3f} mV, feedback {part.buffer.feedback:+.2e}")
 
         # compare with the transistors over the transfer grid
-        points, sweeps = grid_points(folder)
+        points = grid_points(held)
         worst, transistors, predicted = agreement(part, points)
         for (x, x0, _), measured, modelled in zip(points, transistors, predicted):
             print(f"point: X {x / model.FULL_SCALE * 100:5.1f}%, X0 {x0 / model.FULL_SCALE * 100:4.1f}%: "
                   f"transistors {measured:+.3f}, model {modelled:+.3f}, difference {modelled - measured:+.3f} % FS")
+        sweeps = np.vstack(list(held.values()))
         fine, _, _ = agreement(part, sweeps)
         print(f"over the 1% sweeps ({len(sweeps)} points): largest difference {fine:.3f} % FS")
 

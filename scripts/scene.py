@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """Synthetic HDR scene through the column model"""
 import argparse
-import dataclasses
-import math
 import os
 import sys
 import textwrap
@@ -121,19 +119,6 @@ def read(path):
 
 # models
 
-def values(value):
-    """Every leaf value of a part's fields, its corner name left out."""
-    if dataclasses.is_dataclass(value):
-        for field in dataclasses.fields(value):
-            if field.name != "corner":
-                yield from values(getattr(value, field.name))
-    elif isinstance(value, (tuple, list)):
-        for item in value:
-            yield from values(item)
-    else:
-        yield value
-
-
 def load(path):
     """A fitted part from a model bench's model.json, refused when garbled or outside the design window."""
     try:
@@ -143,13 +128,8 @@ def load(path):
         raise SceneError(f"{path}: {error.strerror}; run the model bench at that corner first") from None
     try:
         part = model.Part.from_json(text)
-        if not isinstance(part.corner, str) or not part.corner:
+        if not part.corner:
             raise model.ModelError("no corner name")
-        bad = [value for value in values(part) if isinstance(value, bool) or not isinstance(value, (int, float))
-               or not math.isfinite(value)]
-        if bad or len(part.quad.areas) != 4:
-            raise model.ModelError(f"fields that are not finite numbers: {bad[:3]}")
-        model.refuse(part)
     except model.ModelError as error:
         raise SceneError(f"{path}: {error}") from None
     return part

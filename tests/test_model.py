@@ -117,6 +117,12 @@ def test_parameters_round_trip_and_garbled_fail():
         model.Part.from_json('{"corner": "tt"}')
     with pytest.raises(model.ModelError):
         model.Part.from_json("not json")
+    garbled = part.to_json().replace('"beta": 340.0', '"beta": "high"')
+    with pytest.raises(model.ModelError, match="finite"):
+        model.Part.from_json(garbled)
+    outside = dataclasses.replace(part, x_cell=dataclasses.replace(part.x_cell, offset=0.05))
+    with pytest.raises(model.ModelError, match="design window"):
+        model.Part.from_json(outside.to_json())
 
 
 def test_agreement_takes_the_worst_in_either_order():
@@ -158,54 +164,100 @@ def test_sampled_noise_gain():
 
 
 def write_records(folder, part):
+    """The blocks deck's records that the part would give along the model bench's path."""
     strings, off, gm_x, gm_x0, ref = records_of(part)
     with open(os.path.join(folder, "resistors.txt"), "w") as handle:
         handle.write(f"string_x = {strings['x_cell']}\nstring_x0 = {strings['x0_cell']}\n"
                      f"string_ref = {strings['reference']}\nload = {strings['load']}\n")
-    with open(os.path.join(folder, "off.txt"), "w") as handle:
-        handle.write(f"i(vtop) = {off}\n")
-    for name, record in (("gm_x", gm_x), ("gm_x0", gm_x0), ("ref", ref)):
-        columns = [record[key] for key in model_bench.SWEEP]
-        np.savetxt(os.path.join(folder, f"{name}.txt"), np.column_stack([columns[0]] + columns))
+    with open(os.path.join(folder, "reference.txt"), "w") as handle:
+        for key in ("v", "top", "out", "sum", "voref"):
+            handle.write(f"ref_{key} = {ref[key][1]}\n")
+    steps = model_bench.path()
+    rows = []
+    for tag, x, x0 in steps:
+        if tag == "gm_x":
+            record, index = gm_x, int(np.argmin(np.abs(gm_x["v"] - x)))
+        elif tag == "gm_x0":
+            record, index = gm_x0, int(np.argmin(np.abs(gm_x0["v"] - x0)))
+        elif tag == "ref":
+            record, index = ref, 0
+        else:
+            out = float(part.output(x, x0))
+            rows.append([0, x, x0, off, out, model.VOREF, model.VOREF])
+            continue
+        rows.append([0, x, x0] + [float(record[key][index]) for key in ("top", "out", "sum", "voref")])
+        if tag == "gm_x":
+            assert abs(record["v"][index] - x) < 1e-9
+    for row, (tag, _, _) in zip(rows, steps):
+        if tag == "off":
+            row[3] = off
+    np.savetxt(os.path.join(folder, "path.txt"), np.array(rows))
+    return steps
 
 
 def test_records_read_back(tmp_path):
     part = known_part()
-    write_records(tmp_path, part)
-    found = model_bench.records(tmp_path)
+    steps = write_records(tmp_path, part)
+    found, held = model_bench.records(tmp_path, steps)
     fitted = model.fit("tt", 27.0, found["strings"], found["off"], found["gm_x"], found["gm_x0"], found["ref"])
     assert fitted.x_cell.offset == pytest.approx(part.x_cell.offset, abs=1e-9)
+    assert fitted.quad.beta == pytest.approx(part.quad.beta, rel=1e-6)
+    points = model_bench.grid_points(held)
+    assert len(points) == 21
+    worst, _, _ = model_bench.agreement(part, points)
+    assert worst < 1e-9
+
+
+def test_path_visits_every_grid_point_once():
+    steps = model_bench.path()
+    for x0, percents in model_bench.GRID.items():
+        tag = f"held_{round(x0 * 100)}"
+        for percent in percents:
+            hits = [s for s in steps if s[0] == tag and abs(s[1] - percent / 100 * FS) < 1e-9]
+            assert len(hits) == 1 and abs(hits[0][2] - x0 * FS) < 1e-9
+    assert [s[0] for s in steps if s[0] not in ("move",) and not s[0].startswith("held")][0] == "ref"
+    text = model_bench.path_include(steps)
+    assert f"last_step={len(steps) - 1}" in text
 
 
 def test_missing_record_fails(tmp_path):
-    write_records(tmp_path, known_part())
-    os.remove(tmp_path / "gm_x0.txt")
+    steps = write_records(tmp_path, known_part())
+    os.remove(tmp_path / "reference.txt")
     with pytest.raises(measure.MeasureError, match="missing"):
-        model_bench.records(tmp_path)
+        model_bench.records(tmp_path, steps)
 
 
 def test_garbled_record_fails(tmp_path):
-    write_records(tmp_path, known_part())
-    with open(tmp_path / "ref.txt", "a") as handle:
-        handle.write("0.7 1e-6 garbled\n")
+    steps = write_records(tmp_path, known_part())
+    with open(tmp_path / "path.txt", "a") as handle:
+        handle.write("0 0.7 1e-6 garbled\n")
     with pytest.raises(measure.MeasureError):
-        model_bench.records(tmp_path)
-    write_records(tmp_path, known_part())
-    with open(tmp_path / "off.txt", "w") as handle:
-        handle.write("i(vtop) = nan\n")
+        model_bench.records(tmp_path, steps)
+    steps = write_records(tmp_path, known_part())
+    with open(tmp_path / "resistors.txt", "a") as handle:
+        handle.write("load = nan\n")
     with pytest.raises(measure.MeasureError):
-        model_bench.records(tmp_path)
+        model_bench.records(tmp_path, steps)
 
 
-def test_grid_point_missing_fails(tmp_path):
-    for x0, name in model_bench.HELD.items():
-        x = np.arange(0.016, 0.8001, 0.008)
-        if x0 == 0.6:
-            x = x[x < 0.5]
-        table = np.column_stack([x, x, np.full(x.size, x0 * FS), np.full(x.size, 1.8)])
-        np.savetxt(tmp_path / name, table)
+def test_short_or_shifted_path_fails(tmp_path):
+    steps = write_records(tmp_path, known_part())
+    table = np.loadtxt(tmp_path / "path.txt")
+    np.savetxt(tmp_path / "path.txt", table[:-1])
+    with pytest.raises(measure.MeasureError, match="steps"):
+        model_bench.records(tmp_path, steps)
+    table[5, 1] += 0.01
+    np.savetxt(tmp_path / "path.txt", table)
+    with pytest.raises(measure.MeasureError, match="off the path"):
+        model_bench.records(tmp_path, steps)
+
+
+def test_grid_point_missing_fails():
+    held = {x0: np.column_stack([np.arange(0.016, 0.8001, 0.008), np.full(99, x0 * FS), np.full(99, 1.8)])
+            for x0 in model_bench.GRID}
+    held[0.6] = held[0.6][held[0.6][:, 0] < 0.5]
     with pytest.raises(measure.MeasureError, match="X = 70%"):
-        model_bench.grid_points(tmp_path)
+        model_bench.grid_points(held)
 
 
 def test_bench_needs_signoff(monkeypatch, capsys):

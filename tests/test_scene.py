@@ -155,10 +155,10 @@ def test_garbled_model_fails(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("field, value, message", [
-    (("quad", "beta"), "high", "not finite numbers"),
-    (("x_cell", "offset"), float("nan"), "not finite numbers"),
+    (("quad", "beta"), "high", "not a finite number"),
+    (("x_cell", "offset"), float("nan"), "not a finite number"),
     (("x_cell", "copy"), 2.0, "design window"),
-    (("load",), None, "not finite numbers"),
+    (("load",), None, "not a finite number"),
 ])
 def test_model_with_a_bad_field_fails(tmp_path, capsys, field, value, message):
     with open(MODELS[0]) as handle:
