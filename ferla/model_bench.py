@@ -24,26 +24,33 @@ MOVE_STEPS = 8
 SIGMA_POINTS = ((0.3, 0.3), (0.02, 0.1))
 
 
-def path():
-    """(tag, X, X0) of every step of the blocks deck's sweep, in volts.
+def segments(deck):
+    """(tag, X, X0) segments of a deck's sweep, in volts.
 
-    The held chain runs over the transfer grid in 1% steps first, with both cells on.
-    Then X0 turns off for the reference cell (X at full scale) and the X cell's sweep,
-    which runs down from full scale. The X0 cell's sweep runs down too, with X off, and
-    the path ends with both cells off for the base current. A cell that turns on from
-    off makes the sweep fall back to gmin stepping, so the path does that only once.
-    Steps tagged 'move' join the segments."""
+    cells: X0 turns off for the reference cell (X at full scale) and the X cell's sweep,
+    which runs down from full scale; the X0 cell's sweep runs down too, with X off; the
+    path ends with both cells off for the base current. A cell that turns on from off
+    makes the sweep fall back to gmin stepping, so the path does that once.
+    held: the held chain over the transfer grid in 1% steps, both cells on."""
     fs = model.FULL_SCALE
-    segments = []
-    for x0, top in ((0.3, 100), (0.6, 100), (0.1, 40)):
-        x = np.round(np.arange(2, top + 1) * 0.01 * fs, 9)
-        segments.append((f"held_{round(x0 * 100)}", x, np.full(x.size, x0 * fs)))
-    segments += [("ref", np.array([fs]), np.array([OFF])),
-                 ("gm_x", np.round(np.arange(50, 0, -1) * 0.02 * fs, 9), np.full(50, OFF)),
-                 ("gm_x0", np.full(50, OFF), np.round(np.arange(50, 0, -1) * 0.02 * fs, 9)),
-                 ("off", np.array([OFF]), np.array([OFF]))]
+    if deck == "cells":
+        return [("ref", np.array([fs]), np.array([OFF])),
+                ("gm_x", np.round(np.arange(50, 0, -1) * 0.02 * fs, 9), np.full(50, OFF)),
+                ("gm_x0", np.full(50, OFF), np.round(np.arange(50, 0, -1) * 0.02 * fs, 9)),
+                ("off", np.array([OFF]), np.array([OFF]))]
+    if deck == "held":
+        found = []
+        for x0, top in ((0.3, 100), (0.6, 100), (0.1, 40)):
+            x = np.round(np.arange(2, top + 1) * 0.01 * fs, 9)
+            found.append((f"held_{round(x0 * 100)}", x, np.full(x.size, x0 * fs)))
+        return found
+    raise ValueError(f"no path for {deck}")
+
+
+def path(deck):
+    """(tag, X, X0) of every step of a deck's sweep; steps tagged 'move' join the segments."""
     steps = []
-    for tag, x, x0 in segments:
+    for tag, x, x0 in segments(deck):
         if steps:
             _, x_from, x0_from = steps[-1]
             for share in np.arange(1, MOVE_STEPS) / MOVE_STEPS:
@@ -52,20 +59,25 @@ def path():
     return steps
 
 
-def path_include(steps):
-    """The path as piecewise-linear sources of X and X0 on the sweep variable, and the
-    steps that the deck's control block needs."""
-    noise = next(index for index, (tag, x, x0) in enumerate(steps)
-                 if tag == "held_30" and abs(x - 0.3 * model.FULL_SCALE) < 1e-9)
+def path_include(steps, marks):
+    """The path as piecewise-linear sources of X and X0 on the sweep variable, with the step
+    of each of marks (name: (tag, X or None)) and the last step as parameters for the deck."""
     lines = ["* X and X0 along the model bench's path, written by ferla/model_bench.py"]
     for node, column in (("xd", 1), ("x0d", 2)):
         pairs = [f"{index}, {step[column]:.9g}" for index, step in enumerate(steps)]
         lines.append(f"B{node} {node} 0 V = pwl(v(path),")
         lines += ["+ " + ", ".join(pairs[start:start + 8]) + ("," if start + 8 < len(pairs) else ")")
                   for start in range(0, len(pairs), 8)]
-    reference = next(index for index, (tag, _, _) in enumerate(steps) if tag == "ref")
-    lines.append(f".csparam noise_step={noise} reference_step={reference} last_step={len(steps) - 1}")
+    values = {name: next(index for index, (tag, x, _) in enumerate(steps)
+                         if tag == wanted and (volts is None or abs(x - volts) < 1e-9))
+              for name, (wanted, volts) in marks.items()}
+    values["last_step"] = len(steps) - 1
+    lines.append(".csparam " + " ".join(f"{name}={value}" for name, value in values.items()))
     return "\n".join(lines) + "\n"
+
+
+MARKS = {"cells": {"reference_step": ("ref", None)},
+         "held": {"noise_step": ("held_30", 0.3 * model.FULL_SCALE)}}
 
 
 class BenchError(Exception):
@@ -121,19 +133,22 @@ def run(folder, name, env, held_core=True):
         raise BenchError(f"{name}: {errors[0]} (see {name}.log)")
 
 
-def records(folder, steps):
-    """Every block bench's record, each required, and the held chain's points.
-
-    Returns the model's records and, per X0 of the grid, an array of (X, X0, Vout) rows."""
-    strings = measure.read_values(os.path.join(folder, "resistors.txt"),
-                                  ["string_x", "string_x0", "string_ref", "load"])
-    table = measure.read_table(os.path.join(folder, "path.txt"), ["x", "x0", "top", "out", "sum", "voref"])
+def path_table(folder, name, steps, columns):
+    """A deck's sweep record, checked against the path that it was given."""
+    table = measure.read_table(os.path.join(folder, name), ["x", "x0"] + columns)
     if table["x"].size != len(steps):
-        raise measure.MeasureError(f"path.txt: {table['x'].size} steps, expected {len(steps)}")
-    tags = np.array([tag for tag, _, _ in steps])
+        raise measure.MeasureError(f"{name}: {table['x'].size} steps, expected {len(steps)}")
     wanted = np.array([[x, x0] for _, x, x0 in steps])
     if np.max(np.abs(np.column_stack([table["x"], table["x0"]]) - wanted)) > 1e-6:
-        raise measure.MeasureError("path.txt: X or X0 off the path")
+        raise measure.MeasureError(f"{name}: X or X0 off the path")
+    return table, np.array([tag for tag, _, _ in steps])
+
+
+def records(folder, steps):
+    """Every block bench's record, each required."""
+    strings = measure.read_values(os.path.join(folder, "resistors.txt"),
+                                  ["string_x", "string_x0", "string_ref", "load"])
+    table, tags = path_table(folder, "cells.txt", steps, ["top", "out", "sum", "voref"])
 
     def rows(tag, volts):
         where = tags == tag
@@ -145,13 +160,17 @@ def records(folder, steps):
     last = rows("ref", "x")
     ref = {"v": np.array([low["ref_v"], model.VREF]),
            **{key: np.array([low[f"ref_{key}"], last[key][0]]) for key in ("top", "out", "sum", "voref")}}
-    found = {"strings": {"x_cell": strings["string_x"], "x0_cell": strings["string_x0"],
-                         "reference": strings["string_ref"], "load": strings["load"]},
-             "off": float(table["top"][tags == "off"][0]), "gm_x": rows("gm_x", "x"),
-             "gm_x0": rows("gm_x0", "x0"), "ref": ref}
-    held = {x0: np.column_stack([table[name][tags == f"held_{round(x0 * 100)}"] for name in ("x", "x0", "out")])
+    return {"strings": {"x_cell": strings["string_x"], "x0_cell": strings["string_x0"],
+                        "reference": strings["string_ref"], "load": strings["load"]},
+            "off": float(table["top"][tags == "off"][0]), "gm_x": rows("gm_x", "x"),
+            "gm_x0": rows("gm_x0", "x0"), "ref": ref}
+
+
+def held_records(folder, steps):
+    """The held chain's (X, X0, Vout) rows at each X0 of the grid."""
+    table, tags = path_table(folder, "held.txt", steps, ["out"])
+    return {x0: np.column_stack([table[name][tags == f"held_{round(x0 * 100)}"] for name in ("x", "x0", "out")])
             for x0 in GRID}
-    return found, held
 
 
 def grid_points(held):
@@ -181,13 +200,14 @@ def main():
         folder = env["SIGNOFF_DIR"]
         spiceinit(folder)
         run(folder, "resistors", env, held_core=False)
-        steps = path()
-        with open(os.path.join(folder, "path.inc"), "w") as handle:
-            handle.write(path_include(steps))
-        run(folder, "blocks", env)
+        steps = {deck: path(deck) for deck in MARKS}
+        for deck in MARKS:
+            with open(os.path.join(folder, f"{deck}_path.inc"), "w") as handle:
+                handle.write(path_include(steps[deck], MARKS[deck]))
+        run(folder, "cells", env)
 
-        # fit the model from the block benches
-        found, held = records(folder, steps)
+        # fit the model from the block benches, before the held chain runs
+        found = records(folder, steps["cells"])
         part = model.fit(env["SIGNOFF_CORNER"], env["SIGNOFF_TEMP"], found["strings"], found["off"],
                          found["gm_x"], found["gm_x0"], found["ref"])
         with open(os.path.join(folder, "model.json"), "w") as handle:
@@ -199,6 +219,8 @@ def main():
               f"buffer offset {part.buffer.offset * 1e3:+.3f} mV, feedback {part.buffer.feedback:+.2e}")
 
         # compare with the transistors over the transfer grid
+        run(folder, "held", env)
+        held = held_records(folder, steps["held"])
         points = grid_points(held)
         worst, transistors, predicted = agreement(part, points)
         for (x, x0, _), measured, modelled in zip(points, transistors, predicted):

@@ -164,7 +164,7 @@ def test_sampled_noise_gain():
 
 
 def write_records(folder, part):
-    """The blocks deck's records that the part would give along the model bench's path."""
+    """The decks' records that the part would give along the model bench's paths."""
     strings, off, gm_x, gm_x0, ref = records_of(part)
     with open(os.path.join(folder, "resistors.txt"), "w") as handle:
         handle.write(f"string_x = {strings['x_cell']}\nstring_x0 = {strings['x0_cell']}\n"
@@ -172,84 +172,87 @@ def write_records(folder, part):
     with open(os.path.join(folder, "reference.txt"), "w") as handle:
         for key in ("v", "top", "out", "sum", "voref"):
             handle.write(f"ref_{key} = {ref[key][1]}\n")
-    steps = model_bench.path()
+    steps = {deck: model_bench.path(deck) for deck in model_bench.MARKS}
     rows = []
-    for tag, x, x0 in steps:
+    for tag, x, x0 in steps["cells"]:
+        record, index = {"gm_x": (gm_x, None), "gm_x0": (gm_x0, None), "ref": (ref, 0)}.get(tag, (None, None))
         if tag == "gm_x":
-            record, index = gm_x, int(np.argmin(np.abs(gm_x["v"] - x)))
+            index = int(np.argmin(np.abs(gm_x["v"] - x)))
         elif tag == "gm_x0":
-            record, index = gm_x0, int(np.argmin(np.abs(gm_x0["v"] - x0)))
-        elif tag == "ref":
-            record, index = ref, 0
+            index = int(np.argmin(np.abs(gm_x0["v"] - x0)))
+        if record is None:
+            rows.append([0, x, x0, off, model.VOREF, model.VOREF, model.VOREF])
         else:
-            out = float(part.output(x, x0))
-            rows.append([0, x, x0, off, out, model.VOREF, model.VOREF])
-            continue
-        rows.append([0, x, x0] + [float(record[key][index]) for key in ("top", "out", "sum", "voref")])
-        if tag == "gm_x":
-            assert abs(record["v"][index] - x) < 1e-9
-    for row, (tag, _, _) in zip(rows, steps):
-        if tag == "off":
-            row[3] = off
-    np.savetxt(os.path.join(folder, "path.txt"), np.array(rows))
+            rows.append([0, x, x0] + [float(record[key][index]) for key in ("top", "out", "sum", "voref")])
+    np.savetxt(os.path.join(folder, "cells.txt"), np.array(rows))
+    held = [[0, x, x0, float(part.output(x, x0))] for _, x, x0 in steps["held"]]
+    np.savetxt(os.path.join(folder, "held.txt"), np.array(held))
     return steps
 
 
 def test_records_read_back(tmp_path):
     part = known_part()
     steps = write_records(tmp_path, part)
-    found, held = model_bench.records(tmp_path, steps)
+    found = model_bench.records(tmp_path, steps["cells"])
     fitted = model.fit("tt", 27.0, found["strings"], found["off"], found["gm_x"], found["gm_x0"], found["ref"])
     assert fitted.x_cell.offset == pytest.approx(part.x_cell.offset, abs=1e-9)
     assert fitted.quad.beta == pytest.approx(part.quad.beta, rel=1e-6)
-    points = model_bench.grid_points(held)
+    points = model_bench.grid_points(model_bench.held_records(tmp_path, steps["held"]))
     assert len(points) == 21
     worst, _, _ = model_bench.agreement(part, points)
     assert worst < 1e-9
 
 
-def test_path_visits_every_grid_point_once():
-    steps = model_bench.path()
+def test_paths_visit_what_the_fit_needs():
+    held = model_bench.path("held")
     for x0, percents in model_bench.GRID.items():
         tag = f"held_{round(x0 * 100)}"
         for percent in percents:
-            hits = [s for s in steps if s[0] == tag and abs(s[1] - percent / 100 * FS) < 1e-9]
+            hits = [s for s in held if s[0] == tag and abs(s[1] - percent / 100 * FS) < 1e-9]
             assert len(hits) == 1 and abs(hits[0][2] - x0 * FS) < 1e-9
-    assert [s[0] for s in steps if s[0] not in ("move",) and not s[0].startswith("held")][0] == "ref"
-    text = model_bench.path_include(steps)
-    assert f"last_step={len(steps) - 1}" in text
+    cells = model_bench.path("cells")
+    tags = [tag for tag, _, _ in cells if tag != "move"]
+    assert tags[0] == "ref" and tags[-1] == "off"
+    assert all(x0 == model_bench.OFF for tag, _, x0 in cells if tag == "gm_x")
+    text = model_bench.path_include(cells, model_bench.MARKS["cells"])
+    assert "reference_step=0" in text and f"last_step={len(cells) - 1}" in text
+    with pytest.raises(ValueError):
+        model_bench.path("transfer")
 
 
 def test_missing_record_fails(tmp_path):
     steps = write_records(tmp_path, known_part())
     os.remove(tmp_path / "reference.txt")
     with pytest.raises(measure.MeasureError, match="missing"):
-        model_bench.records(tmp_path, steps)
+        model_bench.records(tmp_path, steps["cells"])
+    os.remove(tmp_path / "held.txt")
+    with pytest.raises(measure.MeasureError, match="missing"):
+        model_bench.held_records(tmp_path, steps["held"])
 
 
 def test_garbled_record_fails(tmp_path):
     steps = write_records(tmp_path, known_part())
-    with open(tmp_path / "path.txt", "a") as handle:
+    with open(tmp_path / "cells.txt", "a") as handle:
         handle.write("0 0.7 1e-6 garbled\n")
     with pytest.raises(measure.MeasureError):
-        model_bench.records(tmp_path, steps)
+        model_bench.records(tmp_path, steps["cells"])
     steps = write_records(tmp_path, known_part())
     with open(tmp_path / "resistors.txt", "a") as handle:
         handle.write("load = nan\n")
     with pytest.raises(measure.MeasureError):
-        model_bench.records(tmp_path, steps)
+        model_bench.records(tmp_path, steps["cells"])
 
 
 def test_short_or_shifted_path_fails(tmp_path):
     steps = write_records(tmp_path, known_part())
-    table = np.loadtxt(tmp_path / "path.txt")
-    np.savetxt(tmp_path / "path.txt", table[:-1])
+    table = np.loadtxt(tmp_path / "held.txt")
+    np.savetxt(tmp_path / "held.txt", table[:-1])
     with pytest.raises(measure.MeasureError, match="steps"):
-        model_bench.records(tmp_path, steps)
+        model_bench.held_records(tmp_path, steps["held"])
     table[5, 1] += 0.01
-    np.savetxt(tmp_path / "path.txt", table)
+    np.savetxt(tmp_path / "held.txt", table)
     with pytest.raises(measure.MeasureError, match="off the path"):
-        model_bench.records(tmp_path, steps)
+        model_bench.held_records(tmp_path, steps["held"])
 
 
 def test_grid_point_missing_fails():

@@ -1,7 +1,7 @@
-* Block benches of the model and the held chain that it is compared with, in one
-* DC sweep of the held core along a path of X and X0 (path.inc, written by the
-* model bench), so that the core's operating point is found only once. The deck
-* in front of this file includes the corner, the cells and core.inc.
+* Block benches of the model, in one DC sweep of the held core along a path of X
+* and X0 (cells_path.inc, written by the model bench), so that the core's operating
+* point is found only once. The deck in front of this file includes the corner,
+* the cells and core.inc.
 
 * bias, with the current into the divider's VTOP sensed
 Xbias vbn vbp vtopb vtop en_h en_l vdd vss ferla_bias
@@ -14,7 +14,7 @@ Exp xp cmx xd 0 0.5
 Exn xn cmx xd 0 -0.5
 Ex0p x0p cmx x0d 0 0.5
 Ex0n x0n cmx x0d 0 -0.5
-.include path.inc
+.include cells_path.inc
 
 * A cell whose input sits 10% of full scale below zero is off, with its
 * keep-alive cancelled, so the current into VTOP is the other cell's output
@@ -23,16 +23,9 @@ Ex0n x0n cmx x0d 0 -0.5
 set wr_singlescale
 option numdgt=10
 
-* output noise at X = X0 = 30%
-alter vpath dc = $&noise_step
-alter vcmx acmag = 1
-noise v(out) vcmx dec 20 1 10meg
-setplot noise1
-wrdata noise.txt onoise_spectrum
-
-* every block sweep and the held chain over the transfer grid
+* each cell swept with the other off, and both off
 dc vpath 0 $&last_step 1
-wrdata path.txt v(xd) v(x0d) i(vtop) v(out) v(sum) v(voref)
+wrdata cells.txt v(xd) v(x0d) i(vtop) v(out) v(sum) v(voref)
 
 * the reference cell at a second reference, X at full scale and X0 off
 alter vpath dc = $&reference_step

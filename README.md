@@ -9,7 +9,8 @@ so that Y = X/(X+X0), the Michaelis-Menten law of retinal adaptation, spans 1.2 
 The division is done by a four-transistor npn13G2 translinear loop, so the gains of the holds and
 of the X and X0 transconductors cancel, and the output scale rests on a ratio of matched rppd
 resistors. The macro runs from 3.0 to 3.6 V and -40 to 105 C, sleeps between frames and wakes in a
-fixed time.
+fixed time. The datasheet, `doc/datasheet.md`, gives its pins, conditions, timing, results and
+curves.
 
 ## Blocks
 
@@ -124,6 +125,46 @@ runs the testbench, which compares every cycle with `tb/expected/` and is the `s
 `flow/run.sh` (`make flow`) takes it through the kit's stock OpenROAD flow at the slow and fast
 library corners with a 5% derate, and `doc/ferla_seq.png` shows the routed block.
 
+## Model
+
+`ferla/model.py` writes the column as the equations of its blocks. Each transconductor gives
+I = k (V - Vos)/R, never below zero, with R its degeneration string, k its copy path's gain and Vos
+its offset, and the reference cell gives Iref the same way from VREFP - VREFN. The quad sets
+IE1 IE3 A2 A4 = IE2 IE4 A1 A3 with IE3 + IE4 = Iref, and each diode also feeds the base of the
+device above it (IE1 = Ix + IE3/(beta+1)), which is a quadratic in IE4. OUT is
+VOREF + (Vos,buf + RL alpha IE4)/(1 - g), where the output amplifier leaves its summing node at
+Vos,buf + g (OUT - VOREF) above VOREF. A hold hands its transconductor gain X + offset.
+
+The `model` bench (`python3 -m ferla.model_bench`) fits it at each corner from block benches that
+it runs itself on the corner's netlist, drawn core included:
+
+| term | block bench |
+|---|---|
+| R of the three strings, RL | the core powered down, half of full scale across each string |
+| k and Vos of the X and X0 cells | the current into VTOP as each cell is swept from 2% to full scale with the other cell off |
+| beta of the quad | the current into VTOP with both cells off, which is Iref/(beta+1) |
+| Iref, k and Vos of the reference cell | OUT - Vsum with X at full scale and X0 off, at two references |
+| Vos,buf and g of the output amplifier | the summing node at both ends of Y |
+
+The same ngspice run sweeps the held chain (bias, core, output amplifier, inputs held) over the
+transfer grid in 1% steps, and `agree_pct_fs` is the largest difference between the model's and
+the transistors' transfer error at the 21 grid points. The fit refuses a term outside its design
+window (an offset beyond 15 mV, a copy gain 10% off, RL/R beyond 6 +- 0.3, and so on), because
+the part is then not the circuit that the model describes. The planted fault
+`keepalive_share`, a copy-paste slip that leaves the X cell's iout path one standing-share sink
+short, shows up as an X cell offset of -42 mV and is caught there. The holds' terms are not fitted
+in CI. `make model-check` fits them from the hold bench and compares the model with the column's
+transfer bench.
+
+The model also carries the mismatch that the design review measured (Review of release 0.2, W1
+and W4): 10% of area a npn unit with 64 units a quad device, 1.58% on each copy gain, 0.94% on
+Iref, 2.83 mV on each cell's offset, 25 nA of residual current at X = 0, 2.3 mV on the output
+amplifier and 0.12% on RL/R. It prints the sigma that these give at X = X0 = 30% and at X = 2%,
+X0 = 10%, and the output noise, the held chain's .noise with the kT/C of both resets of the pixel,
+of the holds and of the column follower's sampled noise added (an estimate). `make scene` renders
+the synthetic HDR scene in `tests/cases/scene.csv` through the fitted model of each corner, with
+each column slice's mismatch drawn from a fixed seed, into `doc/scene.png`.
+
 ## Results
 
 The figures below were made by one whole `.ci/run` of commit c279d8f in a clean clone with an
@@ -235,12 +276,15 @@ script, Verilator and g++, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-sc
 sign-off tool, which this project needs and does not contain. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means
 that everything that failed is on the pending list, `signoff/pending`.
 
-    make main      # the chain and the transfer sweep at tt, and the plot doc/transfer_tt.png
+    make main      # the chain and the transfer sweep at tt side by side, and their plot build/main/transfer_tt.png
     make layout    # the drawn core, build/layout/ferla_core.gds
     make merged    # the drawn core, extracted and merged for the column benches
     make cosim     # the sequencer compiled for ngspice's d_cosim, build/cosim/
     make seq       # the sequencer linted, synthesised and run in its Icarus testbench
     make flow      # the sequencer through the stock OpenROAD flow, build/flow/
+    make scene     # the HDR test scene through each corner's fitted model, doc/scene.png
+    make model-check   # the model against the column's transfer bench at one corner, doc/model_check.md
+    make datasheet-plots RUN=build/signoff/ferla   # the datasheet's curves from a sign-off run
     make check     # the tests that .ci/run calls: tables, the sequence's spacing and generated files, unit tests
     bash .ci/run   # what CI runs: installs, make check, make merged, make cosim, then signoff run on each configuration
 
@@ -257,9 +301,9 @@ ft, VBE and beta tables that the devices were sized from into `build/tables/`.
 | tb/ | the sequencer's Icarus testbench and its expected outputs, generated by scripts/controls.py |
 | flow/ | the sequencer's OpenROAD flow script, configuration and constraints |
 | benches/ | the ngspice decks that signoff runs, their shared parts, and the sequencer's d_cosim wrapper |
-| ferla/ | the control sequence (`ferla/sequence.py`) and the figures computed from the decks' results (`python3 -m ferla.post BENCH`) |
+| ferla/ | the control sequence (`ferla/sequence.py`), the figures computed from the decks' results (`python3 -m ferla.post BENCH`), the model (`ferla/model.py`) and its bench (`python3 -m ferla.model_bench`) |
 | layout/ | the script that draws ferla_core |
 | scripts/ | sizing tables, frame controls, merged core netlist, transfer plot, layout picture |
 | signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review, design failures, plots |
-| tests/ | unit tests of the measurement code, with their cases |
+| doc/ | the datasheet, design review, design failures, records and plots |
+| tests/ | unit tests of the measurement code, the model and the scripts, with their cases and the HDR test scene |
