@@ -8,6 +8,8 @@ import sys
 import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from ferla import model  # noqa: E402
 LIMITS = os.path.join(ROOT, "signoff", "ferla.limits.toml")
 PENDING = os.path.join(ROOT, "signoff", "pending")
 VALUES_COLUMNS = ["row", "where", "value", "unit", "netlist"]
@@ -152,14 +154,53 @@ def table(corners, rows, figures, pending):
     return "\n".join(lines)
 
 
+# fitted terms of the model table: label, unit, scale, value of a part
+MODEL_TERMS = [
+    ("X cell copy gain", "", 1, lambda part: part.x_cell.copy),
+    ("X cell offset", "mV", 1e3, lambda part: part.x_cell.offset),
+    ("X0 cell copy gain", "", 1, lambda part: part.x0_cell.copy),
+    ("X0 cell offset", "mV", 1e3, lambda part: part.x0_cell.offset),
+    ("string R of each cell", "kOhm", 1e-3, lambda part: part.x_cell.string),
+    ("Iref", "uA", 1e6, lambda part: part.iref()),
+    ("reference copy gain", "", 1, lambda part: part.reference.copy),
+    ("reference offset", "mV", 1e3, lambda part: part.reference.offset),
+    ("RL/R", "", 1, lambda part: part.load / part.reference.string),
+    ("beta of the quad", "", 1, lambda part: part.quad.beta),
+    ("output amplifier offset", "mV", 1e3, lambda part: part.buffer.offset),
+]
+
+
+def model_table(run, corners):
+    """Fitted terms at each corner from the model bench's model.json files."""
+    parts = {}
+    for corner in corners:
+        path = os.path.join(run, "spec", "model", corner, "model.json")
+        if not os.path.isfile(path):
+            raise TableError(f"{path}: missing")
+        with open(path) as handle:
+            try:
+                parts[corner] = model.Part.from_json(handle.read())
+            except model.ModelError as error:
+                raise TableError(f"{path}: {error}") from None
+    lines = ["| term | unit | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
+    for label, unit, scale, value in MODEL_TERMS:
+        lines.append(f"| {label} | {unit} | " + " | ".join(f"{float(value(parts[c])) * scale:.4g}" for c in corners)
+                     + " |")
+    return "\n".join(lines)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="the run's folder, the one holding spec/ (such as build/signoff/ferla)")
     parser.add_argument("--limits", default=LIMITS)
     parser.add_argument("--pending", default=PENDING)
+    parser.add_argument("--model", action="store_true", help="print the model's fitted terms instead")
     args = parser.parse_args()
     try:
         corners, rows = read_limits(args.limits)
+        if args.model:
+            print(model_table(args.run, corners))
+            return
         pending = read_pending(args.pending)
         figures = read_values(os.path.join(args.run, "spec", "values.csv"), corners, rows)
     except TableError as error:

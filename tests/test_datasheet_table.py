@@ -115,3 +115,26 @@ def test_a_garbled_limits_file_fails():
                              "--pending", PENDING], capture_output=True, text=True)
     assert result.returncode != 0
     assert "garbled" in result.stderr
+
+
+def model_run(tmp_path, corners=("tt", "ss_cold", "ff_hot"), garbled=()):
+    cases = os.path.join(os.path.dirname(__file__), "cases", "model")
+    for corner in corners:
+        folder = tmp_path / "spec" / "model" / corner
+        folder.mkdir(parents=True)
+        name = "model_garbled.json" if corner in garbled else f"model_{corner}.json"
+        shutil.copy(os.path.join(cases, name), folder / "model.json")
+    return str(tmp_path)
+
+
+def test_model_table_reads_each_corner(tmp_path):
+    text = table.model_table(model_run(tmp_path), ["tt", "ss_cold", "ff_hot"])
+    assert "| RL/R |  | 5.999 | 5.999 | 5.999 |" in text
+    assert "| X cell offset | mV | 0.1669 | -0.03713 | 0.4086 |" in text
+
+
+def test_model_table_fails_on_a_missing_or_garbled_corner(tmp_path):
+    with pytest.raises(table.TableError, match="missing"):
+        table.model_table(model_run(tmp_path / "a", corners=("tt",)), ["tt", "ss_cold"])
+    with pytest.raises(table.TableError, match="garbled"):
+        table.model_table(model_run(tmp_path / "b", garbled=("ss_cold",)), ["tt", "ss_cold", "ff_hot"])
