@@ -126,3 +126,8 @@ MODELS ?= build/signoff/ferla/spec/model/*/model.json
 SOURCE ?=
 scene:
 	$(PYTHON) scripts/scene.py --render --scene tests/cases/scene.csv --models $(MODELS) --png doc/scene.png $(if $(SOURCE),--source "$(SOURCE)")
+
+# the model's records too long for CI, from each corner's model bench run folder
+.PHONY: model-records
+model-records:
+	@for folder in $(RUN)/spec/model/*/; do $(PYTHON) -m ferla.model $$folder || exit 1; done

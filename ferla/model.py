@@ -319,3 +319,56 @@ def refuse(part):
                if not math.isfinite(value) or abs(value - WINDOWS[name][0]) > WINDOWS[name][1]]
     if outside:
         raise ModelError("fitted outside the design window: " + "; ".join(outside))
+
+
+# records too long for CI
+
+def linearity(part, x0_values=(0.05, 0.1, 0.2, 0.3, 0.45, 0.6, 0.8, 1.0), step=0.001):
+    """(X, X0, Vout, error % FS) over X from one step to full scale at each X0, all in volts but the error."""
+    x = np.arange(1, round(1 / step) + 1) * step * FULL_SCALE
+    rows = [np.column_stack([x, np.full(x.size, x0 * FULL_SCALE), part.output(x, x0 * FULL_SCALE),
+                             part.error_pct_fs(x, x0 * FULL_SCALE)]) for x0 in x0_values]
+    return np.vstack(rows)
+
+
+def main(argv):
+    """python3 -m ferla.model FOLDER: from a model bench's run folder, write linearity.csv and
+    noise_spectrum.csv there and print their summary."""
+    import os
+    import sys
+
+    if len(argv) != 2:
+        sys.stderr.write("usage: python3 -m ferla.model FOLDER (a model bench's run folder)\n")
+        return 2
+    folder = argv[1]
+    try:
+        with open(os.path.join(folder, "model.json")) as handle:
+            part = Part.from_json(handle.read())
+        noise = np.loadtxt(os.path.join(folder, "noise.txt"), ndmin=2)
+        if noise.shape[1] != 2 or not np.all(np.isfinite(noise)):
+            raise ModelError(f"{folder}/noise.txt: garbled")
+    except (OSError, ValueError, ModelError) as error:
+        sys.stderr.write(f"ferla.model: {error}\n")
+        return 1
+    table = linearity(part)
+    np.savetxt(os.path.join(folder, "linearity.csv"), table, delimiter=",", fmt="%.6g",
+               header="x_v,x0_v,vout_v,error_pct_fs", comments="")
+    for x0 in np.unique(table[:, 1]):
+        rows = table[table[:, 1] == x0]
+        inside = rows[rows[:, 0] >= 0.02 * FULL_SCALE]
+        worst = inside[np.argmax(np.abs(inside[:, 3]))]
+        print(f"{part.corner}: X0 {x0 / FULL_SCALE * 100:4.0f}%, worst error {worst[3]:+.3f} % FS at "
+              f"X {worst[0] / FULL_SCALE * 100:.1f}% (model, X from 2% in 0.1% steps)")
+    x = x0 = 0.3 * FULL_SCALE
+    density = noise_spectrum(part, noise[:, 0], noise[:, 1], x, x0)
+    np.savetxt(os.path.join(folder, "noise_spectrum.csv"), np.column_stack([noise[:, 0], density]),
+               delimiter=",", fmt="%.6g", header="freq_hz,density_v_per_rthz", comments="")
+    electronic, sampled = output_noise(part, noise[:, 0], noise[:, 1], x, x0)
+    print(f"{part.corner}: noise at X = X0 = 30%, {electronic * 1e3:.3f} mV rms electronic and "
+          f"{sampled * 1e3:.3f} mV rms sampled (estimate); spectrum in noise_spectrum.csv")
+    return 0
+
+
+if __name__ == "__main__":
+    import sys
+    sys.exit(main(sys.argv))

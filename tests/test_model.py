@@ -267,3 +267,20 @@ def test_bench_needs_signoff(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert model_bench.main() == 1
     assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def test_records_beyond_ci(tmp_path, capsys):
+    cases = os.path.join(os.path.dirname(__file__), "cases", "model")
+    with open(os.path.join(cases, "model_tt.json")) as handle:
+        (tmp_path / "model.json").write_text(handle.read())
+    freq = np.logspace(0, 7, 141)
+    np.savetxt(tmp_path / "noise.txt", np.column_stack([freq, np.full(freq.size, 1e-7)]))
+    assert model.main(["model", str(tmp_path)]) == 0
+    table = np.loadtxt(tmp_path / "linearity.csv", delimiter=",", skiprows=1)
+    assert table.shape == (8000, 4)
+    part = model.Part.from_json((tmp_path / "model.json").read_text())
+    assert table[10, 2] == pytest.approx(float(part.output(table[10, 0], table[10, 1])), abs=2e-5)
+    (tmp_path / "noise.txt").write_text("1 2 3\n")
+    assert model.main(["model", str(tmp_path)]) == 1
+    assert model.main(["model", str(tmp_path / "none")]) == 1
+    assert "ferla.model" in capsys.readouterr().err

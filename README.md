@@ -284,6 +284,7 @@ that everything that failed is on the pending list, `signoff/pending`.
     make flow      # the sequencer through the stock OpenROAD flow, build/flow/
     make scene     # the HDR test scene through each corner's fitted model, doc/scene.png
     make model-check   # the model against the column's transfer bench at one corner, doc/model_check.md
+    make model-records RUN=build/signoff/ferla   # the model's fine-grid linearity and noise spectrum at each corner
     make datasheet-plots RUN=build/signoff/ferla   # the datasheet's curves from a sign-off run
     make check     # the tests that .ci/run calls: tables, the sequence's spacing and generated files, unit tests
     bash .ci/run   # what CI runs: installs, make check, make merged, make cosim, then signoff run on each configuration
