@@ -5,7 +5,7 @@ CORNER ?= tt
 # the layout scripts need KLayout's Python module and gdstk
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all tables controls cosim sim main test check seq layout merged layout-png signoff lock reference crossings breakdown clean
+.PHONY: all tables controls cosim sim main test check seq layout merged layout-png signoff lock reference crossings breakdown model-check clean
 
 all: controls test
 
@@ -108,3 +108,8 @@ crossings: controls merged
 JOBS ?= 3
 breakdown:
 	$(PYTHON) scripts/breakdown.py --jobs $(JOBS) --record doc/mismatch_breakdown.md
+
+# the model through its fitted holds against the transfer bench, outside CI: make model-check CORNER=tt
+# (REUSE=1 takes the finished run folders of an earlier check instead of running their benches again)
+model-check: controls merged
+	$(PYTHON) scripts/model_check.py --corner $(CORNER) --out build/model-check $(if $(REUSE),--reuse)
