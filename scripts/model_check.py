@@ -201,6 +201,15 @@ def hold_deck(model_folder, corner, deck=HOLD_DECK):
     return "\n".join(parts + body) + "\n"
 
 
+def holds_finished(folder, model_folder, corner):
+    """The hold bench's folder holds its record, written from the deck that would be run now."""
+    deck = os.path.join(folder, "holds.sp")
+    if not all(os.path.isfile(os.path.join(folder, name)) for name in ("holds.sp", "holds.txt", "run.log")):
+        return False
+    with open(deck) as handle:
+        return handle.read() == hold_deck(model_folder, corner)
+
+
 def run_holds(folder, model_folder, corner):
     """Write the hold bench's deck in an emptied folder and run it; ngspice's output goes to run.log."""
     if os.path.isdir(folder):
@@ -367,7 +376,7 @@ from the column lines through the whole read sequence. You run it outside CI, on
 
 The check runs the model bench and the transfer bench side by side through `signoff sim`, and the
 hold bench (benches/model/holds.sp) on the model bench's own corner header and cells. The hold bench
-reads a few levels of X and X0 after an unjudged warm-up slot and records, just before the ADC
+reads a few levels of X and X0 after two unjudged warm-up slots and records, just before the ADC
 opens, the differential that each hold puts on its transconductor. A gain and an offset are fitted for each
 path by least squares, input against the X or X0 level measured at the column, and the model's
 output through those terms is compared with the transfer bench's output at each of its reads.
@@ -448,7 +457,7 @@ def check(corner, out, reuse, record):
         part = read_model(folders["model"])
         if part.corner != corner:
             raise CheckError(f"{folders['model']}/model.json: fitted at {part.corner}, not {corner}")
-        if reuse and finished["model"] and os.path.isfile(os.path.join(holds, "holds.txt")):
+        if reuse and finished["model"] and holds_finished(holds, folders["model"], corner):
             print(f"model-check: reusing the hold bench's run in {holds}", flush=True)
         else:
             print(f"model-check: running the hold bench at {corner} in {holds}", flush=True)

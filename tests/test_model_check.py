@@ -188,6 +188,20 @@ def test_hold_deck_needs_the_model_benchs_header_and_cells(tmp_path):
     assert text.count(".subckt ferla_column") == 1
 
 
+def test_hold_run_is_reused_only_from_the_same_deck(tmp_path):
+    for name in ("header.spice", "cells.spice"):
+        with open(os.path.join(tmp_path, name), "w") as handle:
+            handle.write("* synthetic\n")
+    folder = os.path.join(tmp_path, "holds")
+    os.makedirs(folder)
+    hold_run(folder, READS, (0.97, 4.2e-3), (0.985, -1.1e-3))
+    assert not model_check.holds_finished(folder, str(tmp_path), "tt")
+    with open(os.path.join(folder, "holds.sp"), "w") as handle:
+        handle.write(model_check.hold_deck(str(tmp_path), "tt"))
+    assert model_check.holds_finished(folder, str(tmp_path), "tt")
+    assert not model_check.holds_finished(folder, str(tmp_path), "ss_cold")
+
+
 def ideal_part():
     cell = model.Cell(string=82.77e3)
     reference = model.Cell(string=82.77e3, copy=0.25)

@@ -3,13 +3,14 @@ FERLA holds: column levels against the transconductor inputs, one power-up
 .include ../column.inc
 .include ../reads.inc
 
-* Slot 1 is the first conversion after wake-up and is not judged. Slots 2 to 4
-* step X at X0 = 30%, slots 5 and 6 step X0 at X = 20% of full scale. Every read
-* gives a point on both paths, so each hold is fitted over three levels.
-.param tread=3u tslot=2.1u thold=1.1u tadc=1u first=2 count=5
-.param x1=0.3 a1=0.3
-.param x2=0 x3=0.5 x4=1.0 a2=0.3 a3=0.3 a4=0.3
-.param x5=0.2 x6=0.2 a5=0.1 a6=0.6
+* Slots 1 and 2 are not judged. At ss_cold the second read after wake-up still
+* carries about 1 mV more offset on both holds than later reads, and a fit
+* through it would shift every read's offset. Slots 3 to 6 step X at X0 = 30%, slots 7 and 8
+* step X0 at X = 20% of full scale. Every read gives a point on both paths.
+.param tread=3u tslot=2.1u thold=1.1u tadc=1u first=3 count=6
+.param x1=0.3 a1=0.3 x2=0.3 a2=0.3
+.param x3=0 x4=0.05 x5=0.5 x6=1.0 a3=0.3 a4=0.3 a5=0.3 a6=0.3
+.param x7=0.2 x8=0.2 a7=0.1 a8=0.6
 .param tstop={tread+(first+count-1)*tslot}
 
 * column followers on the bench supply
