@@ -360,8 +360,9 @@ def corner_section(result):
               f"where the ADC node still moved by {r['drifts'][left]:+.3f}% FS over the last "
               f"{SETTLE_SPAN * 1e9:.0f} ns before the switch opened.", ""]
     dirty = " with uncommitted changes" if r["dirty"] else ""
+    reused = f", reusing the {' and '.join(r['reused'])} runs of an earlier check" if r["reused"] else ""
     lines += [f"Run: `make model-check CORNER={r['corner']}` at commit {r['commit']} ({r['date']}){dirty}, "
-              f"on {r['day']}, in {r['minutes']:.0f} minutes.", ""]
+              f"on {r['day']}, in {r['minutes']:.0f} minutes{reused}.", ""]
     return "\n".join(lines)
 
 
@@ -443,10 +444,11 @@ def check(corner, out, reuse, record):
 
     # start the two benches, unless a finished run may be reused
     finished = {"model": model_finished(folders["model"]), "transfer": transfer_finished(folders["transfer"])}
-    jobs = {}
+    jobs, reused = {}, []
     for bench in ("model", "transfer"):
         if reuse and finished[bench]:
             print(f"model-check: reusing the {bench} bench's run in {folders[bench]}", flush=True)
+            reused.append(bench)
         else:
             jobs[bench] = start_bench(bench, corner, outs[bench], logs[bench])
 
@@ -459,6 +461,7 @@ def check(corner, out, reuse, record):
             raise CheckError(f"{folders['model']}/model.json: fitted at {part.corner}, not {corner}")
         if reuse and finished["model"] and holds_finished(holds, folders["model"], corner):
             print(f"model-check: reusing the hold bench's run in {holds}", flush=True)
+            reused.append("hold")
         else:
             print(f"model-check: running the hold bench at {corner} in {holds}", flush=True)
             begun = time.time()
@@ -505,7 +508,7 @@ def check(corner, out, reuse, record):
               "transistors": transistors, "modelled": modelled, "difference": difference,
               "x_residual": x_residual, "x0_residual": x0_residual, "x_prediction": x_prediction,
               "x0_prediction": x0_prediction, "core_only": alone, "steps": steps, "drifts": drifts,
-              "held": held_agreement(folders["model"]),
+              "held": held_agreement(folders["model"]), "reused": reused,
               "commit": hash_, "date": date, "dirty": dirty, "day": datetime.date.today().isoformat(),
               "minutes": (time.time() - start) / 60}
     if record:

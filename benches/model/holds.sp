@@ -4,7 +4,7 @@ FERLA holds: column levels against the transconductor inputs, one power-up
 .include ../reads.inc
 
 * Slots 1 and 2 are not judged. At ss_cold the second read after wake-up still
-* carries about 1 mV more offset on both holds than later reads, and a fit
+* carries about 1.5 mV more offset on both holds than later reads, and a fit
 * through it would shift every read's offset. Slots 3 to 6 step X at X0 = 30%, slots 7 and 8
 * step X0 at X = 20% of full scale. Every read gives a point on both paths.
 .param tread=3u tslot=2.1u thold=1.1u tadc=1u first=3 count=6
