@@ -5,7 +5,7 @@ CORNER ?= tt
 # the layout scripts need KLayout's Python module and gdstk
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all tables controls cosim sim main test check seq layout merged layout-png signoff lock reference crossings breakdown scene clean
+.PHONY: all tables controls cosim sim main test check seq layout merged layout-png signoff lock reference crossings breakdown scene model-check clean
 
 all: controls test
 
@@ -131,3 +131,8 @@ scene:
 .PHONY: model-records
 model-records:
 	@for folder in $(RUN)/spec/model/*/; do $(PYTHON) -m ferla.model $$folder || exit 1; done
+
+# the model through its fitted holds against the transfer bench, outside CI: make model-check CORNER=tt
+# (REUSE=1 takes the finished run folders of an earlier check instead of running their benches again)
+model-check: controls merged
+	$(PYTHON) scripts/model_check.py --corner $(CORNER) --out build/model-check $(if $(REUSE),--reuse)
