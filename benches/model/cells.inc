@@ -1,6 +1,6 @@
 * Block benches of the model, in one DC sweep of the held core along a path of X
-* and X0 (cells_path.inc, written by the model bench), so that the core's operating
-* point is found only once. The deck in front of this file includes the corner,
+* and X0 (cells_path.inc, written by the model bench), so that one operating point
+* starts every block sweep. The deck in front of this file includes the corner,
 * the cells and core.inc.
 
 * bias, with the current into the divider's VTOP sensed
