@@ -213,8 +213,9 @@ def noise_spectrum(part, freq, density, x, x0, read_rate=1 / 2.1e-6):
 
 # fit
 
-# Design value and allowed distance of each fitted term. A fit outside its window is refused,
-# because the part is then not the circuit whose equations the model writes.
+# Design value and allowed distance of each fitted term. The model bench notes a fitted term
+# outside its window, and a parameter file holding one is refused when it is read, because the
+# part is then not the circuit whose equations the model writes.
 WINDOWS = {
     "x_cell.copy": (1.0, 0.1),
     "x0_cell.copy": (1.0, 0.1),
@@ -262,7 +263,7 @@ def reference_current(delta, top, off, load, rounds=50):
 
 
 def fit(corner, temp, strings, off, gm_x, gm_x0, ref):
-    """A Part from the block benches' records.
+    """A Part from the block benches' records, and notes of what departs from the design.
 
     strings: resistances of the X, X0 and reference strings and of RL, from the powered-down core;
     off: current into VTOP with both cells off (the quad's base current);
@@ -270,12 +271,12 @@ def fit(corner, temp, strings, off, gm_x, gm_x0, ref):
     cell off; ref: the same over the references 'v', X at full scale and X0 off."""
     if off <= 0:
         raise ModelError(f"base current {off:g} A with both cells off")
-    cells = {}
+    cells, notes = {}, []
     for name, record in (("x_cell", gm_x), ("x0_cell", gm_x0)):
         gain, offset, residual = line_fit(record["v"], np.asarray(record["top"]) - off)
         if residual > LINE_RESIDUAL:
-            raise ModelError(f"{name}: current {residual * 100:.2f}% of full scale off its line, "
-                             f"more than {LINE_RESIDUAL * 100:g}%")
+            notes.append(f"{name} current {residual * 100:.2f}% of full scale off its line, "
+                         f"more than {LINE_RESIDUAL * 100:g}%")
         string = strings[name]
         cells[name] = Cell(string=string, copy=gain * string, offset=offset)
 
@@ -299,8 +300,7 @@ def fit(corner, temp, strings, off, gm_x, gm_x0, ref):
                      offset=float(-intercept / slope))
     part = Part(corner=corner, temp=temp, x_cell=cells["x_cell"], x0_cell=cells["x0_cell"], reference=reference,
                 quad=Quad(beta=1.0 / share - 1.0), load=strings["load"], buffer=buffer)
-    refuse(part)
-    return part
+    return part, notes + outside(part)
 
 
 def terms(part):
@@ -312,13 +312,18 @@ def terms(part):
             "buffer.feedback": part.buffer.feedback, "quad.beta": part.quad.beta}
 
 
+def outside(part):
+    """Each fitted term outside its window, as text."""
+    return [f"{name} {value:.4g} outside its design window {WINDOWS[name][0]:g} +- {WINDOWS[name][1]:g}"
+            for name, value in terms(part).items()
+            if not math.isfinite(value) or abs(value - WINDOWS[name][0]) > WINDOWS[name][1]]
+
+
 def refuse(part):
     """Raise ModelError for any fitted term outside its window."""
-    outside = [f"{name} {value:.4g} (design {WINDOWS[name][0]:g} +- {WINDOWS[name][1]:g})"
-               for name, value in terms(part).items()
-               if not math.isfinite(value) or abs(value - WINDOWS[name][0]) > WINDOWS[name][1]]
-    if outside:
-        raise ModelError("fitted outside the design window: " + "; ".join(outside))
+    found = outside(part)
+    if found:
+        raise ModelError("fitted outside the design window: " + "; ".join(found))
 
 
 # records too long for CI

@@ -206,10 +206,10 @@ def main():
                 handle.write(path_include(steps[deck], MARKS[deck]))
         run(folder, "cells", env)
 
-        # fit the model from the block benches, before the held chain runs
+        # fit the model from the block benches
         found = records(folder, steps["cells"])
-        part = model.fit(env["SIGNOFF_CORNER"], env["SIGNOFF_TEMP"], found["strings"], found["off"],
-                         found["gm_x"], found["gm_x0"], found["ref"])
+        part, notes = model.fit(env["SIGNOFF_CORNER"], env["SIGNOFF_TEMP"], found["strings"], found["off"],
+                                found["gm_x"], found["gm_x0"], found["ref"])
         with open(os.path.join(folder, "model.json"), "w") as handle:
             handle.write(part.to_json() + "\n")
         print(f"fitted: X cell copy {part.x_cell.copy:.4f}, offset {part.x_cell.offset * 1e3:+.3f} mV; "
@@ -217,6 +217,9 @@ def main():
         print(f"fitted: reference copy {part.reference.copy:.4f}, offset {part.reference.offset * 1e3:+.3f} mV, "
               f"Iref {part.iref() * 1e6:.4f} uA; beta {part.quad.beta:.1f}; RL/R {part.load / part.reference.string:.4f}; "
               f"buffer offset {part.buffer.offset * 1e3:+.3f} mV, feedback {part.buffer.feedback:+.2e}")
+
+        for note in notes:
+            print(f"fitted: {note}; the circuit departs from the model's equations there")
 
         # compare with the transistors over the transfer grid
         run(folder, "held", env)

@@ -84,24 +84,29 @@ def test_base_current_raises_the_dim_end():
 
 def test_fit_recovers_known_parameters():
     part = known_part()
-    fitted = model.fit("tt", 27.0, *records_of(part))
+    fitted, notes = model.fit("tt", 27.0, *records_of(part))
+    assert notes == []
     for name, value in model.terms(part).items():
         assert model.terms(fitted)[name] == pytest.approx(value, rel=1e-6, abs=1e-9), name
     assert fitted.x0_cell.string == part.x0_cell.string
 
 
-def test_fit_refuses_a_term_outside_its_window():
+def test_fit_notes_a_term_outside_its_window():
     part = known_part()
     part.x_cell.offset = -42e-3
-    with pytest.raises(model.ModelError, match="x_cell.offset"):
-        model.fit("tt", 27.0, *records_of(part))
+    fitted, notes = model.fit("tt", 27.0, *records_of(part))
+    assert fitted.x_cell.offset == pytest.approx(-42e-3, abs=1e-9)
+    assert len(notes) == 1 and notes[0].startswith("x_cell.offset -0.042 outside")
+    with pytest.raises(model.ModelError, match="design window"):
+        model.refuse(fitted)
 
 
-def test_fit_refuses_a_bent_cell():
+def test_fit_notes_a_bent_cell():
     strings, off, gm_x, gm_x0, ref = records_of(known_part())
     gm_x["top"] = gm_x["top"] * (1 - 0.05 * (gm_x["v"] / FS) ** 2)
-    with pytest.raises(model.ModelError, match="off its line"):
-        model.fit("tt", 27.0, strings, off, gm_x, gm_x0, ref)
+    _, notes = model.fit("tt", 27.0, strings, off, gm_x, gm_x0, ref)
+    assert any(note.startswith("x_cell current") and "off its line" in note for note in notes)
+    assert not any(note.startswith("x0_cell current") for note in notes)
 
 
 def test_fit_refuses_no_base_current():
@@ -194,7 +199,7 @@ def test_records_read_back(tmp_path):
     part = known_part()
     steps = write_records(tmp_path, part)
     found = model_bench.records(tmp_path, steps["cells"])
-    fitted = model.fit("tt", 27.0, found["strings"], found["off"], found["gm_x"], found["gm_x0"], found["ref"])
+    fitted, _ = model.fit("tt", 27.0, found["strings"], found["off"], found["gm_x"], found["gm_x0"], found["ref"])
     assert fitted.x_cell.offset == pytest.approx(part.x_cell.offset, abs=1e-9)
     assert fitted.quad.beta == pytest.approx(part.quad.beta, rel=1e-6)
     points = model_bench.grid_points(model_bench.held_records(tmp_path, steps["held"]))

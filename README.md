@@ -148,13 +148,15 @@ it runs itself on the corner's netlist, drawn core included:
 
 The same ngspice run sweeps the held chain (bias, core, output amplifier, inputs held) over the
 transfer grid in 1% steps, and `agree_pct_fs` is the largest difference between the model's and
-the transistors' transfer error at the 21 grid points. The fit refuses a term outside its design
-window (an offset beyond 15 mV, a copy gain 10% off, RL/R beyond 6 +- 0.3, and so on), because
-the part is then not the circuit that the model describes. The planted fault
-`keepalive_share`, a copy-paste slip that leaves the X cell's iout path one standing-share sink
-short, shows up as an X cell offset of -42 mV and is caught there. The holds' terms are not fitted
-in CI. `make model-check` fits them from the hold bench and compares the model with the column's
-transfer bench.
+the transistors' transfer error at the 21 grid points. The bench notes every fitted term outside
+its design window (an offset beyond 15 mV, a copy gain 10% off, RL/R beyond 6 +- 0.3, and so on)
+and every cell that leaves its straight line by more than 0.5% of full scale, and a parameter file
+holding such a term is refused when a script reads it. The planted fault `keepalive_share`, a
+slip that gives the X cell's iout path a standing-share sink of 4 units where 3 leave its
+keep-alive, shows as an X cell offset of about +40 mV, and the model then leaves the held chain by
+1.35, 1.78 and 1.72% FS at tt, ss_cold and ff_hot (`signoff sim` at commit a4189fb with the patch
+applied). The holds' terms are not fitted in CI. `make model-check` fits them from the hold bench
+and compares the model with the column's transfer bench.
 
 The model also carries the mismatch that the design review measured (Review of release 0.2, W1
 and W4): 10% of area a npn unit with 64 units a quad device, 1.58% on each copy gain, 0.94% on

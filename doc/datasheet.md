@@ -194,6 +194,38 @@ The pending list holds four more items, measured in other runs:
 - At the hot slow-passive crossing (slow MOS and passives, 3.0 V, 105 C) settling takes 1.016 us,
   over 1 us (`make crossings` at commit 118ae24).
 
+## Model
+
+`ferla/model.py` describes the column by the equations of its blocks, and the `model` bench fits it
+at each corner from block benches that it runs on that corner's netlist, drawn core included (the
+README's Model section lists them). The same run sweeps the held chain over the transfer grid, and
+model_agreement is the largest difference between the two transfer errors there. The fitted terms
+of RUN_NAME are:
+
+MODEL_TABLE
+
+The bench notes a fitted term outside its design window, because the part is then not the circuit
+that the model describes. The planted fault `keepalive_share` (the X cell's output path left with
+no keep-alive current) shows as an X cell offset of about +40 mV, and the model's straight-line
+cell then leaves the held chain by more than 1% FS at every corner.
+
+Outside CI, `make model-check` takes the model through the holds, fitted from the hold bench, and
+compares it with the column's transfer bench. Its record, doc/model_check.md, gives the largest
+difference as 0.286, 0.406 and 0.733% FS at tt, ss_cold and ff_hot (commit 817a6f2). Most of what
+remains is the ADC sampling switch's own step, which the model does not carry, and at ff_hot the dim
+read, which has not settled when the ADC opens.
+
+With the mismatch terms that the design review measured, the model gives these output sigmas and
+noise (MODEL_SOURCE):
+
+MODEL_FIGURES
+
+The mismatch bench's own figure at X = X0 = 30% is in the results table, and the review of release
+0.2 measured 3.56% FS over 16 seeds at X = 2%, X0 = 10%. The noise is an estimate: the held chain's
+.noise from 1 Hz to 10 MHz, with the kT/C of the pixel's two resets, of the holds, and of the column
+follower's sampled noise added. `make model-records RUN=...` writes the model's transfer over a 0.1%
+grid and its noise spectrum at each corner.
+
 ## Curves
 
 The transfer sweep at tt against the ideal law at each X0, from the transfer bench of the
@@ -227,6 +259,14 @@ The electronic output noise density of the held chain at X = X0 = 30% FS at tt, 
 run's noise bench. The row's figure adds the sampled kT/C, which is not in this density:
 
 ![Output noise density](noise.png)
+
+The synthetic HDR scene of tests/cases/scene.csv (24 x 16 pixels, 1:1687 between its darkest and
+brightest 2x2 blocks) through the fitted model of each corner, with each column slice's mismatch
+drawn from a fixed seed (`make scene`, model parameters from SCENE_SOURCE). Pixels below 2% of full
+scale are off the specified range. In range, the worst pixels are those whose X0 is only a few
+percent of full scale, where the cells' offsets weigh most:
+
+![The scene before and after the law at each corner](scene.png)
 
 The drawn ferla_core, with the npn quad common-centroid in a ring of dummies. The picture was drawn
 by `make layout-png` and committed at commit 6bcc986. The layout script has not changed since, so
