@@ -321,7 +321,10 @@ and the settle and transfer benches at slow MOS and passives, 3.0 V and 105 C.
 
 Of the review's lesser points, ``phase_margin`` now takes the worst of every unity-gain
 crossing (a unit test has a loop that crosses three times), and the README's port table says
-what VCM drives and the power-up order that follows. Not done yet: the noise estimate still
-leaves out the pixel's reset kT/C and the column follower's sampled noise, the transconductor
-loops are shown only up to full scale, pixel 00's weight in the mean has not been run, and the
-level shifters have not been run at slow MOS, -40 C and 3.6 V with VDDD at 1.08 V.
+what VCM drives and the power-up order that follows. The model's noise estimate counts the
+pixel's two resets and the column follower's sampled noise: 1.055 mV rms at tt (model bench of the
+clean-clone CI of commit 3b4bc2f), where the noise bench, which still leaves them out, gives 0.99.
+On the review's CI cost, that run took 1429 s with the model bench and its planted fault, the two
+configurations running side by side. Not done yet: the transconductor loops are shown only up to
+full scale, pixel 00's weight in the mean has not been run, and the level shifters have not been
+run at slow MOS, -40 C and 3.6 V with VDDD at 1.08 V.

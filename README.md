@@ -169,17 +169,18 @@ each column slice's mismatch drawn from a fixed seed, into `doc/scene.png`.
 
 ## Results
 
-The figures below were made by one whole `.ci/run` of commit c279d8f in a clean clone with an
-empty HOME, on 8 cores with nothing else running: 1791 s wall, of which `signoff run
-signoff/ferla.toml` took 1639 s and 11,757 CPU seconds, and 111 unit tests passed. Every column
-bench simulated the drawn core, extracted by Magic and merged by `make merged` (see Layout), with
-the other blocks from their schematics. The chain ran the sequencer itself through d_cosim.
-`signoff run signoff/ferla.toml` ended in SIGNOFF OPEN: besides the model's row, settling and
-output_mismatch are missed and listed in `signoff/pending`. Both planted faults (the bias kick
-phase, and the sequencer's reset sample overlapping its select) were caught. `signoff run
-signoff/ferla_core.toml` ended in SIGNOFF PASS, with its planted layout fault caught.
-`doc/transfer_tt.png` was drawn from that run's transfer bench at tt, with the ideal law beside
-each X0. Margin is the distance to the limit at the worst corner, as a share of the limit.
+The figures below were made by one whole `.ci/run` of commit 3b4bc2f in a clean clone with an
+empty HOME, on 8 cores: 1429 s wall. `signoff run signoff/ferla.toml` took 1388 s and 8,870 CPU
+seconds, and `signoff run signoff/ferla_core.toml` ran beside it in 128 s; 213 unit tests passed.
+Every column bench simulated the drawn core, extracted by Magic and merged by `make merged` (see
+Layout), with the other blocks from their schematics. The chain ran the sequencer itself through
+d_cosim. `signoff run signoff/ferla.toml` ended in SIGNOFF OPEN, with settling and
+output_mismatch missed and listed in `signoff/pending`. Its three planted faults (the bias kick
+phase, the sequencer's reset sample overlapping its select, and the model's `keepalive_share`)
+were caught. `signoff run signoff/ferla_core.toml` ended in SIGNOFF PASS, with its planted layout
+fault caught. `doc/transfer_tt.png` was drawn from that run's transfer bench at tt, with the ideal
+law beside each X0, and `doc/datasheet.md` has the other curves. Margin is the distance to the
+limit at the worst corner, as a share of the limit.
 
 | row | limit | tt | ss_cold | ff_hot | margin | status |
 |---|---|---|---|---|---|---|
@@ -198,10 +199,18 @@ each X0. Margin is the distance to the limit at the worst corner, as a share of 
 | aux_phase_margin: the VTOP regulator; the midpoint followers stay below unity gain | at least 45 deg | 62.1 | 70.5 | 54.0 | 20 % | met |
 | bias_startup | at least 0.9 | 0.997 | 0.997 | 0.997 | 11 % | met |
 | output_noise (stretch, tt only) | at most 1 mV rms | 0.99 | | | 1 % | met |
+| model_agreement: model against the held chain over the transfer grid | at most 1 % FS | 0.158 | 0.051 | 0.307 | 69 % | met |
 | core_transfer, extracted core from held inputs | at most 3 % FS | 0.42 | 0.47 | 0.47 | 84 % | met |
 | logic_bench, logic_checks, logic_reset (Icarus) | 0 failures, 50 checks, 0 unknown | 0, 4417, 0 | | | | met |
 | logic_route, logic_slack_slow, logic_slack_fast (OpenROAD) | 0 violations, slacks of 0 ns | 0, 0.465 ns, 0.194 ns | | | | met |
-| model_agreement | at most 1 % FS | | | | | model not built, pending |
+
+The model's mismatch terms give an output sigma of 1.10% FS at X = X0 = 30% at tt, beside the
+mismatch bench's 1.36% FS on seeds 1 to 30, and 3.06% FS at X = 2%, X0 = 10%, where the review of
+release 0.2 measured 3.56% FS over 16 seeds. Its noise estimate, which also counts the pixel's two
+resets and the column follower's sampled noise, is 1.055 mV rms at tt, over the 1 mV of the
+stretch row that the noise bench meets at 0.99 mV rms without those terms. Release 0.3 is not cut:
+settling at tt and output_mismatch have no recorded attempt on the extracted core yet, and wait for
+the offset cancellation and the larger matched devices.
 
 Sampling each pixel's reset with its select open, as the design review asked (row W3), moved the
 common offset that the holds leave on the transconductor inputs from about +1.6 to about +4.2 mV at
@@ -248,27 +257,29 @@ step-limit convergence of the transfer bench is in the design failure note "Tran
 control edges".
 
 Each bench's wall time in that run, from its run folders (`scripts/bench_times.py`), with
-several benches side by side on 8 cores. The chain costs about three times its PWL-driven form
+several benches side by side on 8 cores. The chain costs about 2.4 times its PWL-driven form
 (202 s a corner in the CI of commit 6bcc986), because every edge of the sequencer's clock is a
-breakpoint (design failure note "Chain stops at the sequencer's edges").
+breakpoint (design failure note "Chain stops at the sequencer's edges"). The faults check took
+150 s after the benches, most of it the model bench rerun with `keepalive_share` at each corner.
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| mismatch | 2892 s in 30 runs | | |
-| transfer | 826 s | 842 s | 774 s |
-| chain | 675 s | 673 s | 651 s |
-| vce | 385 s | 387 s | 377 s |
-| stability | 346 s | 374 s | 333 s |
-| settle | 243 s | 265 s | 228 s |
-| wake | 175 s | 201 s | 167 s |
-| swing | 165 s | 191 s | 156 s |
-| seq_flow | 189 s | | |
-| supply | 144 s | | |
-| startup | 16 s | 19 s | 13 s |
-| pdown | | | 16 s |
-| noise | 6 s | | |
-| seq_bench | 1 s | | |
-| core (ferla_core.toml) | 101 s | 98 s | 98 s |
+| mismatch | 2335 s in 30 runs | | |
+| transfer | 609 s | 645 s | 584 s |
+| chain | 466 s | 483 s | 458 s |
+| vce | 274 s | 273 s | 264 s |
+| stability | 233 s | 264 s | 251 s |
+| settle | 162 s | 187 s | 172 s |
+| wake | 132 s | 149 s | 125 s |
+| swing | 113 s | 119 s | 109 s |
+| seq_flow | 143 s | | |
+| supply | 120 s | | |
+| model | 46 s | 76 s | 39 s |
+| startup | 11 s | 12 s | 10 s |
+| pdown | | | 13 s |
+| noise | 5 s | | |
+| seq_bench | 0 s | | |
+| core (ferla_core.toml) | 101 s | 109 s | 108 s |
 
 ## Using it
 

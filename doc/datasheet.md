@@ -129,7 +129,7 @@ the controls from your own logic, keep both rules.
 
 ## Results
 
-The table below holds the figures of the clean-clone CI of commit c279d8f, one whole `.ci/run` in
+The table below holds the figures of the clean-clone CI of commit 3b4bc2f, one whole `.ci/run` in
 a clean clone with an empty HOME. `scripts/datasheet_table.py` printed it from that run's figures
 and the specification's limits.
 Margin is the distance to the limit at the worst corner, as a share of the limit (in the unit for
@@ -147,7 +147,7 @@ corners only.
 | powerdown_current | at most 200 nA |  |  | 18.44 | schematic | 91 % | met |
 | npn_vce | at most 1.5 V | 0.897 | 0.7995 | 0.9865 | schematic | 34 % | met |
 | output_noise | at most 1 mV rms | 0.9917 |  |  | schematic | 1 % | met, stretch |
-| model_agreement | at most 1 % FS |  |  |  |  |  | not measured, pending |
+| model_agreement | at most 1 % FS | 0.1581 | 0.0513 | 0.3074 | schematic | 69 % | met |
 | function_typical | at most 3 % FS | 1.52 |  |  | schematic | 49 % | met |
 | function_corners | at most 3 % FS | 1.52 | 1.425 | 2.046 | schematic | 32 % | met |
 | buffer_phase_margin | at least 60 deg | 74.34 | 77.65 | 67.42 | schematic | 12 % | met |
@@ -167,8 +167,10 @@ ferla_bias, ferla_pixels, ferla_sh and ferla_buffer) from their schematics, whic
 lists as simulated with no layout extracted. signoff labels these transistor rows "schematic".
 "configured" marks the logic rows, whose figures the project's own command benches print. The
 chain ran the sequencer itself through d_cosim. The noise figure is an estimate, from .noise of the
-held chain with the sampled kT/C of the 0.5 pF holds added. That run ended in SIGNOFF OPEN, so the
-macro is not signed off.
+held chain with the sampled kT/C of the 0.5 pF holds added. The model's own estimate, which also
+counts the pixel's two resets and the column follower's sampled noise, is 1.055 mV rms at tt, over
+the stretch row's 1 mV (Model, below). That run ended in SIGNOFF OPEN, so the macro is not signed
+off.
 
 ### Missed rows
 
@@ -180,7 +182,10 @@ These rows are missed, with their figures:
   (X = 2% at X0 = 10%), which also takes 1.09 us at ff_hot.
 - output_mismatch is missed: 1.36% FS sigma over seeds 1 to 30 at tt against 1% FS, with seed 20
   reading 4.4% FS above the mean. It needs larger matched devices.
-- model_agreement has no figure in this run.
+
+Neither row has three recorded attempts on the extracted core yet (the dark read at tt and the
+mismatch have none), so release 0.3 is not cut. The offset cancellation, the larger matched devices
+and the dim-read repair that they wait for are the next design step.
 
 The pending list holds four more items, measured in other runs:
 
@@ -200,9 +205,21 @@ The pending list holds four more items, measured in other runs:
 at each corner from block benches that it runs on that corner's netlist, drawn core included (the
 README's Model section lists them). The same run sweeps the held chain over the transfer grid, and
 model_agreement is the largest difference between the two transfer errors there. The fitted terms
-of RUN_NAME are:
+of the clean-clone CI of commit 3b4bc2f are:
 
-MODEL_TABLE
+| term | unit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| X cell copy gain |  | 0.9982 | 0.9982 | 0.9981 |
+| X cell offset | mV | 0.1669 | -0.03718 | 0.4086 |
+| X0 cell copy gain |  | 0.9982 | 0.9982 | 0.9981 |
+| X0 cell offset | mV | 0.1638 | -0.03976 | 0.4025 |
+| string R of each cell | kOhm | 82.77 | 90.16 | 75.67 |
+| Iref | uA | 2.419 | 2.221 | 2.65 |
+| reference copy gain |  | 0.2508 | 0.2505 | 0.2519 |
+| reference offset | mV | 1.542 | 0.3887 | 3.912 |
+| RL/R |  | 5.999 | 5.999 | 5.999 |
+| beta of the quad |  | 360.6 | 337.3 | 356 |
+| output amplifier offset | mV | 0.2522 | 0.164 | 0.5483 |
 
 The bench notes a fitted term outside its design window, because the part is then not the circuit
 that the model describes. The planted fault `keepalive_share` (the X cell's output path left with
@@ -216,9 +233,15 @@ remains is the ADC sampling switch's own step, which the model does not carry, a
 read, which has not settled when the ADC opens.
 
 With the mismatch terms that the design review measured, the model gives these output sigmas and
-noise (MODEL_SOURCE):
+noise (model bench of the same run):
 
-MODEL_FIGURES
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| output sigma at X = X0 = 30%, % FS | 1.10 | 1.11 | 1.10 |
+| output sigma at X = 2%, X0 = 10%, % FS | 3.06 | 3.14 | 3.00 |
+| output noise at X = X0 = 30%, electronic, mV rms | 0.966 | 0.826 | 1.150 |
+| output noise, sampled terms, mV rms | 0.423 | 0.373 | 0.475 |
+| output noise, total, mV rms | 1.055 | 0.907 | 1.244 |
 
 The mismatch bench's own figure at X = X0 = 30% is in the results table, and the review of release
 0.2 measured 3.56% FS over 16 seeds at X = 2%, X0 = 10%. The noise is an estimate: the held chain's
@@ -229,7 +252,7 @@ grid and its noise spectrum at each corner.
 ## Curves
 
 The transfer sweep at tt against the ideal law at each X0, from the transfer bench of the
-clean-clone CI of commit c279d8f (transistors, core extracted):
+clean-clone CI of commit 3b4bc2f (transistors, core extracted):
 
 ![Vout against X at X0 = 10, 30 and 60% FS, tt](transfer_tt.png)
 
@@ -262,7 +285,7 @@ run's noise bench. The row's figure adds the sampled kT/C, which is not in this 
 
 The synthetic HDR scene of tests/cases/scene.csv (24 x 16 pixels, 1:1687 between its darkest and
 brightest 2x2 blocks) through the fitted model of each corner, with each column slice's mismatch
-drawn from a fixed seed (`make scene`, model parameters from SCENE_SOURCE). Pixels below 2% of full
+drawn from a fixed seed (`make scene`, model parameters from the model bench of the clean-clone CI of commit 3b4bc2f). Pixels below 2% of full
 scale are off the specified range. In range, the worst pixels are those whose X0 is only a few
 percent of full scale, where the cells' offsets weigh most:
 
@@ -270,12 +293,12 @@ percent of full scale, where the cells' offsets weigh most:
 
 The drawn ferla_core, with the npn quad common-centroid in a ring of dummies. The picture was drawn
 by `make layout-png` and committed at commit 6bcc986. The layout script has not changed since, so
-it shows the layout that the CI run of c279d8f built and extracted:
+it shows the layout that the CI run of 3b4bc2f built and extracted:
 
 ![ferla_core layout](ferla_core.png)
 
 The routed sequencer, drawn by `make flow-png` from the final GDS of a `make flow` run and
-committed at commit 932fc41. It was not redrawn from the CI run of c279d8f, whose own flow run gave
+committed at commit 932fc41. It was not redrawn from the CI run of 3b4bc2f, whose own flow run gave
 the logic rows above:
 
 ![Routed sequencer](ferla_seq.png)
