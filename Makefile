@@ -33,7 +33,7 @@ sim: controls merged cosim
 # the main job: the chain and the transfer sweep at tt side by side, and the transfer plot in build/main
 main: controls merged cosim
 	mkdir -p build/main
-	@echo "main: chain and transfer at tt, side by side (about 15 minutes)"
+	@echo "main: chain and transfer at tt, side by side (about 11 minutes on an idle machine)"
 	@signoff sim $(CONFIG) chain --corner tt --out build/main/chain > build/main/chain.log 2>&1 & chain=$$!; \
 	signoff sim $(CONFIG) transfer --corner tt --out build/main/transfer > build/main/transfer.log 2>&1 & transfer=$$!; \
 	wait $$chain; chain_status=$$?; wait $$transfer; transfer_status=$$?; \

@@ -289,7 +289,7 @@ script, Verilator and g++, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-sc
 sign-off tool, which this project needs and does not contain. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means
 that everything that failed is on the pending list, `signoff/pending`.
 
-    make main      # the chain and the transfer sweep at tt side by side, and their plot build/main/transfer_tt.png
+    make main      # the chain and the transfer sweep at tt side by side, and their plot build/main/transfer_tt.png (11 minutes in the clone of 3b4bc2f)
     make layout    # the drawn core, build/layout/ferla_core.gds
     make merged    # the drawn core, extracted and merged for the column benches
     make cosim     # the sequencer compiled for ngspice's d_cosim, build/cosim/
