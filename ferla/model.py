@@ -2,8 +2,12 @@
 import dataclasses
 import json
 import math
+import os
+import sys
 
 import numpy as np
+
+from ferla import measure
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -339,9 +343,6 @@ def linearity(part, x0_values=(0.05, 0.1, 0.2, 0.3, 0.45, 0.6, 0.8, 1.0), step=0
 def main(argv):
     """python3 -m ferla.model FOLDER: from a model bench's run folder, write linearity.csv and
     noise_spectrum.csv there and print their summary."""
-    import os
-    import sys
-
     if len(argv) != 2:
         sys.stderr.write("usage: python3 -m ferla.model FOLDER (a model bench's run folder)\n")
         return 2
@@ -349,10 +350,8 @@ def main(argv):
     try:
         with open(os.path.join(folder, "model.json")) as handle:
             part = Part.from_json(handle.read())
-        noise = np.loadtxt(os.path.join(folder, "noise.txt"), ndmin=2)
-        if noise.shape[1] != 2 or not np.all(np.isfinite(noise)):
-            raise ModelError(f"{folder}/noise.txt: garbled")
-    except (OSError, ValueError, ModelError) as error:
+        record = measure.read_table(os.path.join(folder, "noise.txt"), ["density"])
+    except (OSError, ModelError, measure.MeasureError) as error:
         sys.stderr.write(f"ferla.model: {error}\n")
         return 1
     table = linearity(part)
@@ -365,15 +364,14 @@ def main(argv):
         print(f"{part.corner}: X0 {x0 / FULL_SCALE * 100:4.0f}%, worst error {worst[3]:+.3f} % FS at "
               f"X {worst[0] / FULL_SCALE * 100:.1f}% (model, X from 2% in 0.1% steps)")
     x = x0 = 0.3 * FULL_SCALE
-    density = noise_spectrum(part, noise[:, 0], noise[:, 1], x, x0)
-    np.savetxt(os.path.join(folder, "noise_spectrum.csv"), np.column_stack([noise[:, 0], density]),
+    density = noise_spectrum(part, record["x"], record["density"], x, x0)
+    np.savetxt(os.path.join(folder, "noise_spectrum.csv"), np.column_stack([record["x"], density]),
                delimiter=",", fmt="%.6g", header="freq_hz,density_v_per_rthz", comments="")
-    electronic, sampled = output_noise(part, noise[:, 0], noise[:, 1], x, x0)
+    electronic, sampled = output_noise(part, record["x"], record["density"], x, x0)
     print(f"{part.corner}: noise at X = X0 = 30%, {electronic * 1e3:.3f} mV rms electronic and "
           f"{sampled * 1e3:.3f} mV rms sampled (estimate); spectrum in noise_spectrum.csv")
     return 0
 
 
 if __name__ == "__main__":
-    import sys
     sys.exit(main(sys.argv))

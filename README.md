@@ -154,8 +154,8 @@ and every cell that leaves its straight line by more than 0.5% of full scale, an
 holding such a term is refused when a script reads it. The planted fault `keepalive_share`, a
 slip that gives the X cell's iout path a standing-share sink of 4 units where 3 leave its
 keep-alive, shows as an X cell offset of about +40 mV, and the model then leaves the held chain by
-1.35, 1.78 and 1.72% FS at tt, ss_cold and ff_hot (`signoff sim` at commit a4189fb with the patch
-applied). The holds' terms are not fitted in CI. `make model-check` fits them from the hold bench
+1.35, 1.78 and 1.72% FS at tt, ss_cold and ff_hot (faults check of the clean-clone CI of commit
+3b4bc2f). The holds' terms are not fitted in CI. `make model-check` fits them from the hold bench
 and compares the model with the column's transfer bench.
 
 The model also carries the mismatch that the design review measured (Review of release 0.2, W1
