@@ -113,7 +113,7 @@ reference: controls
 	$(PYTHON) scripts/reference.py --bench transfer --corner $(CORNER)
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
-crossings: controls merged
+crossings: controls merged cosim
 	$(PYTHON) scripts/crossings.py --jobs $(JOBS)
 
 # held-core output mismatch, one device group at a time, outside CI: make breakdown JOBS=3

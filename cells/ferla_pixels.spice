@@ -4,7 +4,7 @@
 .subckt ferla_px pd col mim rst_l sel_h sel_l frz_h frz_l vdd vss
 * hard reset to vdd
 Xrst pd rst_l vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
-* follower, same sizes as the blind pixel
+* follower, 5 uA from its column sink
 Xfol vdd pd src vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 * Select by transmission gate. An NMOS alone saturates with its gate at vdd and the
 * photodiode near reset, and the follower gain then sags from 0.85 to 0.6.
@@ -40,15 +40,17 @@ Xshd blind shr_h blind vdd sg13_hv_pmos w=3u l=0.45u ng=1 as=1.14p ad=1.14p ps=6
 * photodiode, so its feedthrough in volts matches the pixels'.
 Xbrst1 blind rstb_l vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 Xbrst2 blind rstb_l vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
-* blind follower and select
-Xbfol vdd blind bsrc vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
-Xbseln bsrc selb_h colavg vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
-Xbselp bsrc selb_l colavg vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+* Blind follower, select and column sink are two pixels' worth, because colavg charges
+* four holds where a pixel column charges two. The equal current density keeps the
+* follower's gain equal to the pixels'.
+Xbfol vdd blind bsrc vss sg13_hv_nmos w=4u l=0.5u ng=2 as=1.52p ad=1.52p ps=9.52u pd=9.52u
+Xbseln bsrc selb_h colavg vss sg13_hv_nmos w=4u l=0.45u ng=2 as=1.52p ad=1.52p ps=9.52u pd=9.52u
+Xbselp bsrc selb_l colavg vdd sg13_hv_pmos w=4u l=0.45u ng=2 as=1.52p ad=1.52p ps=9.52u pd=9.52u
 
-* column sinks, 5 uA from five bias units
+* column sinks, 5 uA from five bias units, and 10 uA for the blind pixel
 Xska cola vbn vss vss sg13_hv_nmos w=10u l=2u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
 Xskb colb vbn vss vss sg13_hv_nmos w=10u l=2u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
-Xskv colavg vbn vss vss sg13_hv_nmos w=10u l=2u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
+Xskv colavg vbn vss vss sg13_hv_nmos w=20u l=2u ng=1 as=7.6p ad=7.6p ps=40.76u pd=40.76u
 
 * column wire loads, estimated
 Cwa cola vss 150f

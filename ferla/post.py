@@ -327,7 +327,8 @@ def chain(folder):
     sequence table: the pixel reset's end (the first fall of rst0), the freeze (the first
     rise of frz) and the four ADC samples."""
     pixels = ["pd00", "pd01", "pd10", "pd11"]
-    table = measure.read_table(os.path.join(folder, "chain.txt"), pixels + ["vadc"] + sequence.OUTPUTS)
+    table = measure.read_table(os.path.join(folder, "chain.txt"),
+                               pixels + ["vadc", "cola", "colb", "colavg"] + sequence.OUTPUTS)
     t = table["x"]
     at = lambda name, when: measure.value_at(t, table[name], when)
     rises = lambda name: measure.crossings(t, table[name], 0.5 * float(np.max(table[name])), rising=True)
@@ -356,7 +357,40 @@ def chain(folder):
     worst, index, error = measure.transfer_error(drop, np.full(4, mean), vout, VOREF, VFS)
     for name, when, value, err in zip(pixels, samples, vout, error):
         print(f"read {name}: sampled at {when * 1e6:.3f} us, Vout {value:.4f} V, error {err:+.3f} % FS")
-    return {"error_pct_fs": worst}
+
+    mean_short, pixel_short = reset_shortfalls(t, table, falls)
+    print(f"mean reset: colavg {mean_short * 1e3:+.2f} mV from its settled level when zra opens")
+    for (_, name, _), short in zip(sequence.PIXELS, pixel_short):
+        print(f"pixel {name} reset: column {short * 1e3:+.2f} mV from its settled level when zr opens")
+    worst_pixel = max(pixel_short, key=abs)
+    return {"error_pct_fs": worst, "mean_reset_short_mv": mean_short * 1e3, "pixel_reset_short_mv": worst_pixel * 1e3}
+
+
+# a column's reset level counts as settled this long before its select opens
+SETTLED_BEFORE_SELECT = 20e-9
+
+
+def reset_shortfalls(t, table, falls):
+    """How far the column stood below its settled reset level when the reset hold's top
+    plate let go: for the mean (zra) and for each of the four reads (zr). The settled
+    level is the column's SETTLED_BEFORE_SELECT before its select opens, once the reset
+    hold has left the column."""
+    at = lambda name, when: measure.value_at(t, table[name], when)
+
+    def shortfall(column, clamp, select):
+        following = [when for when in falls(select) if when > clamp]
+        if not following:
+            raise measure.MeasureError(f"no fall of {select} after the reset sample at {clamp * 1e6:.3f} us")
+        return at(column, following[0] - SETTLED_BEFORE_SELECT) - at(column, clamp)
+
+    mean_clamps, pixel_clamps = falls("zra"), falls("zr")
+    if len(mean_clamps) != 1 or len(pixel_clamps) != len(sequence.PIXELS):
+        raise measure.MeasureError(f"{len(mean_clamps)} mean and {len(pixel_clamps)} pixel reset samples "
+                                   f"in the record, expected 1 and {len(sequence.PIXELS)}")
+    mean = shortfall("colavg", mean_clamps[0], "selb")
+    pixel = [shortfall("cola" if name[1] == "0" else "colb", clamp, "sel" + row)
+             for (_, name, row), clamp in zip(sequence.PIXELS, pixel_clamps)]
+    return mean, pixel
 
 
 def startup(folder):

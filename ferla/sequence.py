@@ -5,9 +5,11 @@ import re
 CLOCK_NS = 20
 SPACING_NS = 20
 
-# One read of hold k, from its start tr. The reset level is sampled with the select
-# open, top plate first; the select closes after r, the input clamp lets go 20 ns
-# later, and the crowbar and the ADC follow 20 ns after that.
+# One read of hold k, from its start tr. The reset hold joins the column as the row
+# reset starts, so the column can charge it from any earlier state (uncharged after
+# power-up too) through the reset and the 220 ns after it. The reset level is sampled
+# with the select open, top plate first; the select closes after r, the input clamp
+# lets go 20 ns later, and the crowbar and the ADC follow 20 ns after that.
 RESET_END = "340n"
 SELECT_START = "360n"
 CLAMP_END = "380n"
@@ -15,8 +17,8 @@ CROWBAR = "400n"
 SELECT_END = CROWBAR + "+thold"
 RELEASE = SELECT_END + "+20n"
 READ = [
-    ("zr", "160n", "320n"),
-    ("r", "160n", RESET_END),
+    ("zr", "0", "320n"),
+    ("r", "0", RESET_END),
     ("o", SELECT_START, SELECT_END),
     ("c", CROWBAR, SELECT_END),
     ("adc", CROWBAR, CROWBAR + "+tadc"),

@@ -45,7 +45,7 @@ module ferla_seq (
 
   // reset and its sample, from a read's start or the mean reset
   localparam int RESET_END = 100 / PERIOD_NS;
-  localparam int RESET_CLAMP_START = 160 / PERIOD_NS;
+  localparam int RESET_CLAMP_START = 0;
   localparam int RESET_CLAMP_END = 320 / PERIOD_NS;
   localparam int RESET_SAMPLE_END = 340 / PERIOD_NS;
 

@@ -115,12 +115,13 @@ def reads_lines():
     lines += slotted("adc", *used["adc"], "{vdd}")
     lines += slotted("adcb", *used["adc"], "0", low="{vdd}")
 
-    # Pixel-like followers on the X and mean columns: a column level of vdd - x*fs/gain gives about x of
-    # full scale. Their drain, vcol, is the deck's to tie to the bench supply or to VDD.
+    # Followers on the X and mean columns, sized as a pixel's and the blind pixel's: a column level of
+    # vdd - x*fs/gain gives about x of full scale. Their drain, vcol, is the deck's to tie to the bench
+    # supply or to VDD.
     lines += [
         ".param fs=0.8 gain=0.845",
         "Xfola vcol gxa cola vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u",
-        "Xfolv vcol gxv colavg vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u",
+        "Xfolv vcol gxv colavg vss sg13_hv_nmos w=4u l=0.5u ng=2 as=1.52p ad=1.52p ps=9.52u pd=9.52u",
         "Rgxa gxa_src gxa 10k",
         "Rgxv gxv_src gxv 10k",
     ]

@@ -85,10 +85,12 @@ def test_mismatch_reports_the_output_in_percent(tmp_path):
     assert figures["ideal_pct_fs"] == pytest.approx(50.0, abs=1e-6)
 
 
-def chain_run(folder, shift=None, drop_sample=False):
+def chain_run(folder, shift=None, drop_sample=False, dips=None):
     """A frame record with every control where the sequence table puts it: pixel reset from
     2.02 us, wake-up at 98.04 us and so the freeze at 103.04 us. shift = (name, k, seconds)
-    moves edge k of one control; drop_sample leaves the last ADC window out."""
+    moves edge k of one control; drop_sample leaves the last ADC window out; dips maps
+    (column, k) to how far that column sits below its level for the 60 ns up to the k-th
+    fall of its reset clamp (zra for colavg, zr for cola and colb)."""
     values = sequence.sequencer_values(tf=103040.0, tpr=2020.0)
     windows = [(name, begin * 1e-9, end * 1e-9) for name, begin, end in sequence.numeric(sequence.frame_windows(), values)]
     corners = [time + offset for _, begin, end in windows for time in (begin, end) for offset in (-0.1e-9, 0.0)]
@@ -113,7 +115,12 @@ def chain_run(folder, shift=None, drop_sample=False):
     vadc = np.full(t.size, 1.2)
     for slot, d in enumerate(drops):
         vadc = np.where(t >= 104.04e-6 + slot * 2e-6 + 0.4e-6, law_out(d, mean) + (0.012 if slot == 2 else 0.0), vadc)
-    write(folder, "chain.txt", [t] + pds + [vadc] + [controls[name] for name in sequence.OUTPUTS])
+    columns = {name: np.full(t.size, 2.0) for name in ("cola", "colb", "colavg")}
+    for (name, index), depth in (dips or {}).items():
+        clamp = edges["zra" if name == "colavg" else "zr"][2 * index + 1]
+        columns[name][(t > clamp - 60e-9) & (t <= clamp + 1e-12)] -= depth
+    write(folder, "chain.txt", [t] + pds + [vadc] + [columns[name] for name in ("cola", "colb", "colavg")]
+          + [controls[name] for name in sequence.OUTPUTS])
 
 
 def test_chain_uses_the_photodiode_drops(tmp_path):
@@ -132,6 +139,20 @@ def test_chain_fails_when_a_control_leaves_the_sequence(tmp_path, shift):
     chain_run(tmp_path, shift=shift)
     with pytest.raises(measure.MeasureError):
         post.chain(str(tmp_path))
+
+
+def test_chain_reports_how_far_each_reset_sample_fell_short(tmp_path):
+    chain_run(tmp_path, dips={("colavg", 0): 3e-3, ("cola", 0): 1e-3, ("colb", 1): 2e-3})
+    figures = post.chain(str(tmp_path))
+    assert figures["mean_reset_short_mv"] == pytest.approx(3.0, abs=0.01)
+    assert figures["pixel_reset_short_mv"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_chain_takes_the_worst_pixel_reset_in_either_order(tmp_path):
+    chain_run(tmp_path, dips={("cola", 0): 2e-3, ("colb", 3): -1e-3})
+    assert post.chain(str(tmp_path))["pixel_reset_short_mv"] == pytest.approx(2.0, abs=0.01)
+    chain_run(tmp_path, dips={("cola", 0): -1e-3, ("colb", 3): -2e-3})
+    assert post.chain(str(tmp_path))["pixel_reset_short_mv"] == pytest.approx(-2.0, abs=0.01)
 
 
 def test_chain_passes_edges_inside_the_tolerance(tmp_path):
