@@ -113,8 +113,9 @@ reference: controls
 	$(PYTHON) scripts/reference.py --bench transfer --corner $(CORNER)
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
+# (REUSE=1 writes the record again from the run folders of the last run)
 crossings: controls merged cosim
-	$(PYTHON) scripts/crossings.py --jobs $(JOBS)
+	$(PYTHON) scripts/crossings.py --jobs $(JOBS) $(if $(REUSE),--reuse)
 
 # held-core output mismatch, one device group at a time, outside CI: make breakdown JOBS=3
 JOBS ?= 3

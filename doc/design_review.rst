@@ -328,3 +328,22 @@ On the review's CI cost, that run took 1429 s with the model bench and its plant
 configurations running side by side. Not done yet: the transconductor loops are shown only up to
 full scale, pixel 00's weight in the mean has not been run, and the level shifters have not been
 run at slow MOS, -40 C and 3.6 V with VDDD at 1.08 V.
+
+Faults found in release 0.3
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - First frame after power-up: uncharged mean holds left colavg 16.8 mV short at zra,
+       8.9% FS error at slow, hot, 3.0 V.
+     - Misses transfer_error
+     - Reset holds join the column at the reset; blind follower, select and sink doubled.
+     - dim chain, ``make crossings``

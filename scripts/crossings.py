@@ -8,6 +8,9 @@ import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import reference  # noqa: E402
+
 # each block's shortest bench, with the figures it prints and the limit of its row; a
 # figure with no limit is printed beside them
 BENCHES = [
@@ -26,6 +29,11 @@ BLOCKS = ["startup", "core", "stability", "swing", "wake", "chain_dim"]
 
 # benches of the record alone, not of sign-off
 OWN_BENCHES = {"chain_dim": {"deck": "benches/chain_dim.sp", "post": "python3 -m ferla.post chain"}}
+
+# Runs made with a smaller transient step limit than the bench's own, which stopped there
+# with "timestep too small" (design failure note "Wake bench stops at the fast, hot,
+# low-supply crossing"): (bench, crossing) to the step limit
+STEP_LIMITS = {("wake", "ff_hot_low"): "1n"}
 
 # Process, supply, temperature, passives and logic supply of each crossing, and the benches
 # it runs. The dim read's time constant grows with the npn's capacitance and with
@@ -75,43 +83,82 @@ def configuration(folder):
     for name, _, _ in BENCHES:
         entry = benches[name]
         lines += ["[[bench]]", f'name = "{name}"', f'deck = "{entry["deck"]}"', f'post = "{entry["post"]}"']
+    for (name, _), step in STEP_LIMITS.items():
+        with open(benches[name]["deck"]) as handle:
+            deck = reference.deck_at(handle.read(), step)
+        limited = os.path.join(folder, f"{name}_{step}.sp")
+        with open(limited, "w") as handle:
+            handle.write(deck)
+        lines += ["[[bench]]", f'name = "{name}_{step}"', f'deck = "{limited}"', f'post = "{benches[name]["post"]}"']
     path = os.path.join(folder, "crossings.toml")
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     return path, ours.get("cell", [])
 
 
-def run(path, bench, corner):
-    """One bench at one crossing; its figures, or the reason it gave none."""
-    out = os.path.join("build", "signoff", f"crossing_{bench}_{corner}")
-    command = ["signoff", "sim", path, bench, "--corner", corner, "--out", out]
-    print(f"crossings: {bench} at {corner}", flush=True)
-    result = subprocess.run(command, capture_output=True, text=True)
-    folder = os.path.join(out, "spec", bench, corner)
+def out_folder(bench, corner):
+    return os.path.join("build", "signoff", f"crossing_{bench}_{corner}")
+
+
+def simulated(bench, corner):
+    """The bench that runs in place of bench at corner, with its step limit where it has one."""
+    step = STEP_LIMITS.get((bench, corner))
+    return f"{bench}_{step}" if step else bench
+
+
+def collect(bench, corner, reason):
+    """The figures that one bench's post step printed at one crossing, or the reason it gave none."""
+    bench = simulated(bench, corner)
+    post = os.path.join(out_folder(bench, corner), "spec", bench, corner, "post.log")
     figures = {}
-    post = os.path.join(folder, "post.log")
     if os.path.isfile(post):
         with open(post) as handle:
             figures = {name: float(value) for name, value in FIGURE.findall(handle.read())}
     if not figures:
-        lines = [line for line in result.stdout.splitlines() if line.strip()]
-        return None, (lines[0] if lines else f"signoff exited with {result.returncode}")
+        return None, reason or f"no figures in {post}"
     return figures, None
+
+
+def run(path, bench, corner):
+    """One bench at one crossing; its figures, or the reason it gave none."""
+    command = ["signoff", "sim", path, simulated(bench, corner), "--corner", corner,
+               "--out", out_folder(simulated(bench, corner), corner)]
+    print(f"crossings: {simulated(bench, corner)} at {corner}", flush=True)
+    result = subprocess.run(command, capture_output=True, text=True)
+    lines = [line for line in result.stdout.splitlines() if line.strip()]
+    return collect(bench, corner, lines[0] if lines else f"signoff exited with {result.returncode}")
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=int, default=4, help="ngspice runs side by side")
     parser.add_argument("--record", default="doc/crossings.md")
+    parser.add_argument("--reuse", action="store_true",
+                        help="write the record from the run folders of the last run instead of running again")
     args = parser.parse_args()
     folder = os.path.join("build", "crossings")
     os.makedirs(folder, exist_ok=True)
     path, drawn = configuration(folder)
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "cells", "benches"], capture_output=True, text=True).stdout
     jobs = [(bench, corner[0]) for bench, _, _ in BENCHES for corner in CROSSINGS if bench in corner[7]]
-    with ThreadPoolExecutor(args.jobs) as pool:
-        results = dict(zip(jobs, pool.map(lambda job: run(path, *job), jobs)))
+
+    # note the commit that the runs simulate, so that a reused record names it too
+    stamp = os.path.join(folder, "commit.txt")
+    if args.reuse:
+        if not os.path.isfile(stamp):
+            print(f"crossings: {stamp} is missing, so there is no earlier run to reuse", file=sys.stderr)
+            return 2
+        with open(stamp) as handle:
+            state = handle.read().strip()
+        print(f"crossings: reusing the run folders of {state}")
+        results = {job: collect(*job, None) for job in jobs}
+    else:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "cells", "benches"], capture_output=True, text=True).stdout
+        state = f"commit {commit}" + (" with uncommitted cells or benches" if dirty else "")
+        with open(stamp, "w") as handle:
+            handle.write(state + "\n")
+        with ThreadPoolExecutor(args.jobs) as pool:
+            results = dict(zip(jobs, pool.map(lambda job: run(path, *job), jobs)))
 
     # write the record, one row a bench and figure
     missed = 0
@@ -129,6 +176,8 @@ def main():
         "sign-off corners, whose own chain reads a block near 30% FS. Its reset shortfalls, in mV, are how",
         "far colavg (mean) and the worst read's column (pixel) stood below their settled reset levels when",
         "the reset hold's top plate let go. The settled level is the column's 20 ns before its select opens.",
+        "A cell marked with a step ran with the bench's transient step limited to it, because at the",
+        "bench's own limit ngspice stopped there (the record's script names the design failure note).",
         "",
         "| crossing | process | VDD | temperature | rppd, MIM, npn | VDDD | what it crosses |",
         "|---|---|---|---|---|---|---|",
@@ -152,15 +201,16 @@ def main():
                 value = values[figure]
                 met = sense is None or (value >= limit if sense == "min" else value <= limit)
                 missed += 0 if met else 1
-                cells.append(f"{value:.4g}" + ("" if met else " (missed)"))
-            bound = {"min": f"at least {limit:g}", "max": f"at most {limit:g}", None: "none"}[sense]
+                step = STEP_LIMITS.get((bench, corner[0]))
+                cells.append(f"{value:.4g}" + ("" if met else " (missed)") + (f" ({step[:-1]} {step[-1]}s step)" if step else ""))
+            bound = "none" if sense is None else f"at least {limit:g}" if sense == "min" else f"at most {limit:g}"
             lines.append(f"| {bench} | {block} | {figure} | {bound} | " + " | ".join(cells) + " |")
     stopped = [(job, reason) for job, (values, reason) in results.items() if values is None]
     if stopped:
         lines += ["", "Runs that gave no figure:", ""]
         lines += [f"- {bench} at {corner}: {reason}" for (bench, corner), reason in stopped]
-    state = f"commit {commit}" + (" with uncommitted cells or benches" if dirty else "")
-    lines += ["", f"Run: `make crossings` at {state}; {missed} figure(s) missed or absent.", ""]
+    how = " (record written again from its run folders with `--reuse`)" if args.reuse else ""
+    lines += ["", f"Run: `make crossings` at {state}{how}; {missed} figure(s) missed or absent.", ""]
     with open(args.record, "w") as handle:
         handle.write("\n".join(lines))
     print(f"crossings: wrote {args.record}, {missed} figure(s) missed or absent")

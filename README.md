@@ -33,7 +33,7 @@ curves.
 
 | cell | function |
 |---|---|
-| ferla_pixels | four 3T pixels with transmission-gate selects, an exposure MIM on each photodiode, and the blind pixel on pixel 00's MIM node; the four MIMs are shorted together after the freeze and hold the block mean. Also the three 5 uA column sinks |
+| ferla_pixels | four 3T pixels with transmission-gate selects, an exposure MIM on each photodiode, and the blind pixel on pixel 00's MIM node; the four MIMs are shorted together after the freeze and hold the block mean. The blind pixel's follower, select and column sink (10 uA) are two pixels' worth, because colavg charges four holds where cola and colb (5 uA each) charge two |
 | ferla_sh | one read's hold, alike for a pixel and for the block mean: a signal and a reset MIM of 0.5 pF with top-plate clamps to VCM, a crowbar, and the select onto a transconductor input. Read k selects pixel hold k and mean hold k on the same edges |
 | ferla_core | the X, X0 and reference transconductors (rppd-degenerated, R = 8 units of 10.35 kOhm, output (inp - inn)/R), the npn13G2 quad with Iout = Iref*Ix/(Ix+Ix0), and RL = 6 R with CF from the summing node to OUT |
 | ferla_buffer | two-stage Miller op-amp that holds the summing node at VOREF and drives OUT |
@@ -69,10 +69,11 @@ rises 5 us before the freeze. The signals of row 1 and then row 0 are sampled on
 the freeze opens the MIM switches, the MIMs are shorted onto the blind node, and the mean is
 sampled onto all four mean holds at once, reset with the MIMs still shorted, and its reset level
 sampled. Each read k then resets its pixel's row and samples the reset level onto pixel hold k
-with the hold's select open, top plate first, as the mean's reset is sampled. Then the select
-closes on pixel hold k and mean hold k, the input clamp lets go 20 ns later, and 20 ns after that
-both crowbars close on one edge, which puts VCM +- X/2 and VCM +- X0/2 on the transconductors. The
-ADC samples OUT 1 us later. Whenever no hold is selected, from wake-up to the first read and from
+with the hold's select open, top plate first, as the mean's reset is sampled. The reset holds join
+the column as the reset starts, so the column has 320 ns to charge them from whatever they hold,
+uncharged holds after power-up included. Then the select closes on pixel hold k and mean hold k,
+the input clamp lets go 20 ns later, and 20 ns after that both crowbars close on one edge, which
+puts VCM +- X/2 and VCM +- X0/2 on the transconductors. The ADC samples OUT 1 us later. Whenever no hold is selected, from wake-up to the first read and from
 20 ns after each read's select opens to 20 ns after the next read's select closes, the
 transconductor inputs stay clamped to VCM, so the transconductors idle at X = 0 and a read never
 starts from an input left open. The ADC's sampling capacitor should hold its previous sample
@@ -88,8 +89,8 @@ and refuses a table that breaks the spacing. One read, from its start tr:
 |---|---|---|
 | rst0 or rst1 (the pixel's row) | tr | tr + 100 ns |
 | sel0 or sel1 (the pixel's row) | tr | tr + 400 ns |
-| zr (reset hold's top plate to VCM) | tr + 160 ns | tr + 320 ns |
-| r (reset hold's bottom plate to the column) | tr + 160 ns | tr + 340 ns |
+| zr (reset hold's top plate to VCM) | tr | tr + 320 ns |
+| r (reset hold's bottom plate to the column) | tr | tr + 340 ns |
 | o00 to o11 (select of hold k) | tr + 360 ns | tr + 1500 ns |
 | zo (input clamp) | from the previous read | tr + 380 ns, and again from tr + 1520 ns |
 | c00 to c11 (crowbar of hold k) | tr + 400 ns | tr + 1500 ns |
@@ -247,11 +248,16 @@ at every point. The settle bench at tt runs in about 3 minutes on it, where Magi
 had not finished after 20 minutes (design failure note "Column benches too slow on the extracted
 core").
 
-The crossings are in `doc/crossings.md`, run with the drawn core at commit 118ae24 (`make
+The crossings are in `doc/crossings.md`, run with the drawn core at commit 503c86f (`make
 crossings`). Every figure is met at the four crossings that run the block benches, the
-transconductor loops with as little as 45.9 deg at slow and cold with the highest supply. At the
-hot slow-passive crossing (slow MOS and passives, 3.0 V, 105 C) settling took 1.016 us, over the
-limit, and is listed in `signoff/pending`. The mismatch breakdown in `doc/mismatch_breakdown.md`
+transconductor loops with as little as 45.9 deg at slow and cold with the highest supply. The wake
+bench at fast, hot and 3.0 V ran with a 1 ns step limit, since ngspice stopped at the bench's own
+(design failure note "Wake bench stops at the fast, hot, low-supply crossing"). At the hot
+slow-passive crossing (slow MOS and passives, 3.0 V, 105 C) settling took 1.015 us, over the limit,
+and is listed in `signoff/pending`. The dim chain, the first frame after power-up from 0 V in a
+block whose mean is near 10% FS, reads the law within 1.84 to 2.87% FS (worst read) at every
+crossing and sign-off corner, with the mean's and the pixels' reset samples within 0.16 mV of their
+settled levels (design failure note "First frame after power-up: reset samples short"). The mismatch breakdown in `doc/mismatch_breakdown.md`
 was run on the schematic core at an earlier commit, which it names, and has not been rerun. The
 step-limit convergence of the transfer bench is in the design failure note "Transient stops after
 control edges".

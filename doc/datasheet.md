@@ -101,22 +101,24 @@ its reset level is sampled. Times below are from the freeze, as the sequencer ru
 | freeze | frz high to 940 ns | 0 |
 | share the MIMs | shr 20 to 900 ns, selb 40 to 860 ns | 20 ns |
 | mean sample | sa 40 to 440 ns, zsa 40 to 400 ns | 40 ns |
-| mean reset and its sample | rstb 460 to 560 ns, zra 620 to 780 ns, ra 620 to 800 ns | 460 ns |
+| mean reset and its sample | rstb 460 to 560 ns, zra 460 to 780 ns, ra 460 to 800 ns | 460 ns |
 | reads of pixels 00, 01, 10, 11 | one read each, table below | 1, 3, 5 and 7 us |
 | power-down | EN falls | 9 us |
 
 Each read k resets its pixel's row and samples the reset level onto pixel hold k with the hold's
-select open, top plate first. Then the select closes on pixel hold k and mean hold k, the input
-clamp lets go 20 ns later, and 20 ns after that both crowbars close on one edge. That puts
-VCM +- X/2 and VCM +- X0/2 on the transconductors. Pixels 00 and 01 are in row 0, pixels 10 and 11
+select open, top plate first. The reset holds join the column as the reset starts, so the column
+has 320 ns to charge them from whatever they hold, and the first frame after power-up, whose holds
+start uncharged, needs no special treatment. Then the select closes on pixel hold k and mean
+hold k, the input clamp lets go 20 ns later, and 20 ns after that both crowbars close on one edge.
+That puts VCM +- X/2 and VCM +- X0/2 on the transconductors. Pixels 00 and 01 are in row 0, pixels 10 and 11
 in row 1. One read, from its start tr:
 
 | control | high from | to |
 |---|---|---|
 | rst0 or rst1 (the pixel's row) | tr | tr + 100 ns |
 | sel0 or sel1 (the pixel's row) | tr | tr + 400 ns |
-| zr (reset hold's top plate to VCM) | tr + 160 ns | tr + 320 ns |
-| r (reset hold's bottom plate to the column) | tr + 160 ns | tr + 340 ns |
+| zr (reset hold's top plate to VCM) | tr | tr + 320 ns |
+| r (reset hold's bottom plate to the column) | tr | tr + 340 ns |
 | o00 to o11 (select of hold k) | tr + 360 ns | tr + 1500 ns |
 | zo (input clamp) | from the previous read | tr + 380 ns, and again from tr + 1520 ns |
 | c00 to c11 (crowbar of hold k) | tr + 400 ns | tr + 1500 ns |
