@@ -10,33 +10,43 @@ Ibvt 0 vtop dc 0 ac 0
 
 * Each loop with a break gets a voltage run and a current run there, combined
 * by Middlebrook's double injection, T = (Tv*Ti - 1)/(Tv + Ti + 2).
-* X0 stays at 30% and the reference cell at full scale. The cases step X
-* through 0, 2% and full scale with the ADC switch closed onto its 2 pF, then
-* again with it open, where OUT carries only its own devices and only the
-* buffer's loop is run. Each case line gives the transconductor loops and the
-* auxiliary loops that it writes.
-.param x0h=0.3
+* The reference cell stays at full scale. With the ADC switch closed onto its
+* 2 pF, the cases step X through 0, 2% and full scale at X0 = 30%, X0 through
+* 0, 2% and full scale at X = 30%, and take X = X0 = 0, the clamped state
+* between reads, where the quad draws least from VTOP. With the switch open,
+* OUT carries only its own devices, and only the buffer's loop is run at the
+* first three. Each case line gives the transconductor loops and the auxiliary
+* loops that it writes.
 
 .control
 set wr_singlescale
-echo "cases 6"
+compose closed values 1 1 1 1 1 1 1 0 0 0
+compose xs values 0 0.02 1 0.3 0.3 0.3 0 0 0.02 1
+compose x0s values 0.3 0.3 0.3 0 0.02 1 0 0.3 0.3 0.3
+let count = length(xs)
+echo "cases $&count"
 
-foreach switch 1 0
-  foreach x 0 0.02 1
+let index = 0
+while index < length(xs)
 
     * set the case
-    alterparam adc_closed = $switch
-    alterparam xh = $x
+    let switch = closed[index]
+    let x = xs[index]
+    let x0 = x0s[index]
+    alterparam adc_closed = $&switch
+    alterparam xh = $&x
+    alterparam x0h = $&x0
     reset
-    if $switch = 1
+    if switch = 1
       set state = closed
     else
       set state = open
     end
-    let percent = 100*$x
-    set case = {$state}_x{$&percent}
-    let loops = 6*$switch
-    let aux = 4*$switch
+    let percent = 100*x
+    let percent0 = 100*x0
+    set case = {$state}_x{$&percent}_m{$&percent0}
+    let loops = 6*switch
+    let aux = 4*switch
     echo "case $case $&loops $&aux"
 
     * output amplifier, broken between its output and OUT
@@ -56,7 +66,7 @@ foreach switch 1 0
 
     * Transconductor loops, broken between each string end and its amplifier input.
     * The ADC switch is outside them, so they are run with it closed only.
-    if $switch = 1
+    if switch = 1
       foreach end hx lx h0 l0 hr lr
         alter vb$end acmag = 1
         ac dec 20 1 1g
@@ -108,7 +118,7 @@ foreach switch 1 0
     end
 
     destroy all
-  end
+    let index = index + 1
 end
 .endc
 .end
