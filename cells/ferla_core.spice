@@ -35,10 +35,10 @@ XMNB_x gp_x xp tn_x vss sg13_hv_nmos w=8u l=4u ng=1 as=3.04p ad=3.04p ps=16.76u 
 XMPA_x da_x da_x vdd vdd sg13_hv_pmos w=4u l=4u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u $ gm/ID 6, low for offset, small for the mirror pole
 XMPB_x gp_x da_x vdd vdd sg13_hv_pmos w=4u l=4u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
 
-* high-end compensation, 0.29 pF and 52 kOhm
+* high-end compensation, 0.38 pF and 52 kOhm
 * The drawn core adds 100 to 120 fF on rh and gp, and 0.22 pF left 39 deg at ss_cold.
 * A larger Rz lifts the flat loop gain above the zero and with it the full-scale crossover.
-XCH_x gp_x chz_x cap_cmim w=14u l=14u
+XCH_x gp_x chz_x cap_cmim w=16u l=16u $ 0.29 pF left 46 deg at full scale at ss_cold; the lower zero adds lead there
 XRZH1_x chz_x rzh1_x vss rppd w=1u l=40u b=0
 XRZH2_x rzh1_x rzh2_x vss rppd w=1u l=40u b=0
 XRZH3_x rzh2_x rzh3_x vss rppd w=1u l=40u b=0
@@ -61,8 +61,8 @@ XMPD_x gn_x xn tp_x tp_x sg13_hv_pmos w=16u l=2u ng=1 as=6.08p ad=6.08p ps=32.76
 XMNC_x dc_x dc_x vss vss sg13_hv_nmos w=4u l=4u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u $ gm/ID 9, small for the mirror pole
 XMND_x gn_x dc_x vss vss sg13_hv_nmos w=4u l=4u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
 
-* low-end compensation, 0.29 pF and 52 kOhm
-XCL_x gn_x clz_x cap_cmim w=14u l=14u
+* low-end compensation, 0.38 pF and 52 kOhm
+XCL_x gn_x clz_x cap_cmim w=16u l=16u $ as CH, 0.29 pF left 46 deg at full scale at ss_cold
 XRZL1_x clz_x rzl1_x vss rppd w=1u l=40u b=0
 XRZL2_x rzl1_x rzl2_x vss rppd w=1u l=40u b=0
 XRZL3_x rzl2_x rzl3_x vss rppd w=1u l=40u b=0
@@ -161,7 +161,7 @@ XMNB_x0 gp_x0 x0p tn_x0 vss sg13_hv_nmos w=8u l=4u ng=1 as=3.04p ad=3.04p ps=16.
 XMPA_x0 da_x0 da_x0 vdd vdd sg13_hv_pmos w=4u l=4u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
 XMPB_x0 gp_x0 da_x0 vdd vdd sg13_hv_pmos w=4u l=4u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
 
-XCH_x0 gp_x0 chz_x0 cap_cmim w=14u l=14u
+XCH_x0 gp_x0 chz_x0 cap_cmim w=16u l=16u
 XRZH1_x0 chz_x0 rzh1_x0 vss rppd w=1u l=40u b=0
 XRZH2_x0 rzh1_x0 rzh2_x0 vss rppd w=1u l=40u b=0
 XRZH3_x0 rzh2_x0 rzh3_x0 vss rppd w=1u l=40u b=0
@@ -182,7 +182,7 @@ XMPD_x0 gn_x0 x0n tp_x0 tp_x0 sg13_hv_pmos w=16u l=2u ng=1 as=6.08p ad=6.08p ps=
 XMNC_x0 dc_x0 dc_x0 vss vss sg13_hv_nmos w=4u l=4u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
 XMND_x0 gn_x0 dc_x0 vss vss sg13_hv_nmos w=4u l=4u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
 
-XCL_x0 gn_x0 clz_x0 cap_cmim w=14u l=14u
+XCL_x0 gn_x0 clz_x0 cap_cmim w=16u l=16u
 XRZL1_x0 clz_x0 rzl1_x0 vss rppd w=1u l=40u b=0
 XRZL2_x0 rzl1_x0 rzl2_x0 vss rppd w=1u l=40u b=0
 XRZL3_x0 rzl2_x0 rzl3_x0 vss rppd w=1u l=40u b=0
@@ -252,7 +252,7 @@ XMNPD11_x0 vz_x0 enb vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.38p ad=0.38p ps=2.
 XMPPD12_x0 fd_x0 en vdd vdd sg13_hv_pmos w=1u l=2u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 
 * reference transconductor, sized as the X cell but for the larger Iref mirror and
-* its 0.6 pF compensation caps. Its inputs are static, so slower loops cost nothing,
+* its 0.78 pF compensation caps. Its inputs are static, so slower loops cost nothing,
 * and at full scale its loops had the least margin once the core was drawn.
 
 XR1_r rhr r1_r vss rppd w=1u l=40u b=0
@@ -277,7 +277,7 @@ XMNB_r gp_r vrefp tn_r vss sg13_hv_nmos w=8u l=4u ng=1 as=3.04p ad=3.04p ps=16.7
 XMPA_r da_r da_r vdd vdd sg13_hv_pmos w=4u l=4u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
 XMPB_r gp_r da_r vdd vdd sg13_hv_pmos w=4u l=4u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
 
-XCH_r gp_r chz_r cap_cmim w=20u l=20u
+XCH_r gp_r chz_r cap_cmim w=23u l=23u $ 0.78 pF, grown with the X cell's caps
 XRZH1_r chz_r rzh1_r vss rppd w=1u l=40u b=0
 XRZH2_r rzh1_r rzh2_r vss rppd w=1u l=40u b=0
 XRZH3_r rzh2_r rzh3_r vss rppd w=1u l=40u b=0
@@ -298,7 +298,7 @@ XMPD_r gn_r vrefn tp_r tp_r sg13_hv_pmos w=16u l=2u ng=1 as=6.08p ad=6.08p ps=32
 XMNC_r dc_r dc_r vss vss sg13_hv_nmos w=4u l=4u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
 XMND_r gn_r dc_r vss vss sg13_hv_nmos w=4u l=4u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
 
-XCL_r gn_r clz_r cap_cmim w=20u l=20u
+XCL_r gn_r clz_r cap_cmim w=23u l=23u
 XRZL1_r clz_r rzl1_r vss rppd w=1u l=40u b=0
 XRZL2_r rzl1_r rzl2_r vss rppd w=1u l=40u b=0
 XRZL3_r rzl2_r rzl3_r vss rppd w=1u l=40u b=0

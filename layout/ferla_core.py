@@ -71,6 +71,7 @@ QUAD_TRACK_PITCH = 2.0
 TRACK_WIDTH = 0.26
 POWER_WIDTH = 1.0
 POWER_NETS = ("vdd", "vss")
+COMPENSATION_NODE = re.compile(r"^c[hl]z_")
 
 
 def snap(value):
@@ -496,11 +497,14 @@ def assign_tracks(channels, trunk_x):
 
 def place_trunks(channels, users):
     # Put each net's Metal4 trunk near the median of its stubs, clear of every
-    # stub in the channels it crosses and of the trunks beside it.
+    # stub in the channels it crosses and of the trunks beside it. The nodes
+    # between a compensation MIM and its Rz go last, where they add the least
+    # Metal2, because the nearest clear place had given the X0 cell's chz and clz
+    # twice the X cell's Metal2 and its loops 2 deg less margin at full scale.
     stub_x = [sorted(x for _, x, _ in channel["stubs"]) for channel in channels]
     right = max(x for xs in stub_x for x in xs)
     nets = [n for n, used in users.items() if len(used) > 1 and n not in POWER_NETS]
-    nets.sort(key=lambda n: -(max(users[n]) - min(users[n])))
+    nets.sort(key=lambda n: (bool(COMPENSATION_NODE.match(n)), -(max(users[n]) - min(users[n]))))
     placed, trunk_x = [], {}
 
     def clear(x, low, high):
@@ -510,16 +514,39 @@ def place_trunks(channels, users):
                 return False
         return all(abs(x - other) >= 0.8 for other, a, b in placed if a <= high and low <= b)
 
+    def added(net, x):
+        # Metal2 that a trunk at x adds to the net's tracks
+        return sum(max(x - high_x, low_x - x, 0.0) for low_x, high_x in extents[net].values())
+
+    # stub extents of each net in each of its channels
+    extents = {}
+    for net in nets:
+        extents[net] = {}
+        for k in users[net]:
+            xs = [x for n, x, _ in channels[k]["stubs"] if n == net]
+            extents[net][k] = (min(xs), max(xs))
+
     for net in nets:
         low, high = min(users[net]), max(users[net])
         xs = sorted(x for k in users[net] for n, x, _ in channels[k]["stubs"] if n == net)
         target = snap(xs[len(xs) // 2])
-        for step in range(20000):
+        shortest = COMPENSATION_NODE.match(net)
+        reach = max(target - xs[0], xs[-1] - target)
+        best = None
+
+        # search outwards, for a compensation node until nothing further out can add less
+        for step in range(40000):
             x = snap(target + (step + 1) // 2 * 0.05 * (1 if step % 2 else -1))
-            if 1.0 <= x <= right and clear(x, low, high):
+            if not (1.0 <= x <= right and clear(x, low, high)):
+                continue
+            cost = added(net, x) if shortest else 0.0
+            if best is None or cost < best[0] - 1e-6:
+                best = (cost, x)
+            if (step + 1) // 2 * 0.05 > best[0] + reach or not shortest:
                 break
-        else:
+        if best is None:
             raise SystemExit(f"no trunk position for {net}")
+        x = best[1]
         placed.append((x, low, high))
         trunk_x[net] = x
     return trunk_x
