@@ -64,8 +64,9 @@ XMA5 gate adiode vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.52p ad=1.52p ps=8.76u 
 * pass device and bleed
 * 25 uA at VSG 1.25 V at ss_cold, L 2u keeps its leakage low in power-down
 XMP vtop gate vdd vdd sg13_hv_pmos w=12u l=2u ng=2 as=4.56p ad=4.56p ps=25.52u pd=25.52u
-* 3 NMOS units keep the pass device at gm/ID 9 with no load, for the phase margin
-XMB vtop nbias vss vss sg13_hv_nmos w=6u l=2u ng=3 as=2.28p ad=2.28p ps=14.28u pd=14.28u
+* 5 NMOS units, 5 uA, hold the pass pole above the loop's crossing while the
+* clamped quad draws almost nothing (X = X0 = 0), which 3 uA left at 42 deg
+XMB vtop nbias vss vss sg13_hv_nmos w=10u l=2u ng=5 as=3.8p ad=3.8p ps=23.8u pd=23.8u
 
 * Miller compensation
 * 0.38 pF sets a loop bandwidth of 4.6 to 6 MHz with no load
