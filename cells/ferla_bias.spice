@@ -65,7 +65,7 @@ XMA5 gate adiode vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.52p ad=1.52p ps=8.76u 
 * 25 uA at VSG 1.25 V at ss_cold, L 2u keeps its leakage low in power-down
 XMP vtop gate vdd vdd sg13_hv_pmos w=12u l=2u ng=2 as=4.56p ad=4.56p ps=25.52u pd=25.52u
 * 5 NMOS units, 5 uA, hold the pass pole above the loop's crossing while the
-* clamped quad draws almost nothing (X = X0 = 0), which 3 uA left at 42 deg
+* clamped quad draws almost nothing (X = X0 = 0)
 XMB vtop nbias vss vss sg13_hv_nmos w=10u l=2u ng=5 as=3.8p ad=3.8p ps=23.8u pd=23.8u
 
 * Miller compensation

@@ -38,7 +38,7 @@ XMPB_x gp_x da_x vdd vdd sg13_hv_pmos w=4u l=4u ng=1 as=1.52p ad=1.52p ps=8.76u 
 * high-end compensation, 0.38 pF and 52 kOhm
 * The drawn core adds 100 to 120 fF on rh and gp, and 0.22 pF left 39 deg at ss_cold.
 * A larger Rz lifts the flat loop gain above the zero and with it the full-scale crossover.
-XCH_x gp_x chz_x cap_cmim w=16u l=16u $ 0.29 pF left 46 deg at full scale at ss_cold; the lower zero adds lead there
+XCH_x gp_x chz_x cap_cmim w=16u l=16u $ the zero this low adds the lead that the full-scale crossover needs at ss_cold
 XRZH1_x chz_x rzh1_x vss rppd w=1u l=40u b=0
 XRZH2_x rzh1_x rzh2_x vss rppd w=1u l=40u b=0
 XRZH3_x rzh2_x rzh3_x vss rppd w=1u l=40u b=0
@@ -62,7 +62,7 @@ XMNC_x dc_x dc_x vss vss sg13_hv_nmos w=4u l=4u ng=1 as=1.52p ad=1.52p ps=8.76u 
 XMND_x gn_x dc_x vss vss sg13_hv_nmos w=4u l=4u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
 
 * low-end compensation, 0.38 pF and 52 kOhm
-XCL_x gn_x clz_x cap_cmim w=16u l=16u $ as CH, 0.29 pF left 46 deg at full scale at ss_cold
+XCL_x gn_x clz_x cap_cmim w=16u l=16u $ as CH
 XRZL1_x clz_x rzl1_x vss rppd w=1u l=40u b=0
 XRZL2_x rzl1_x rzl2_x vss rppd w=1u l=40u b=0
 XRZL3_x rzl2_x rzl3_x vss rppd w=1u l=40u b=0
@@ -277,7 +277,7 @@ XMNB_r gp_r vrefp tn_r vss sg13_hv_nmos w=8u l=4u ng=1 as=3.04p ad=3.04p ps=16.7
 XMPA_r da_r da_r vdd vdd sg13_hv_pmos w=4u l=4u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
 XMPB_r gp_r da_r vdd vdd sg13_hv_pmos w=4u l=4u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
 
-XCH_r gp_r chz_r cap_cmim w=23u l=23u $ 0.78 pF, grown with the X cell's caps
+XCH_r gp_r chz_r cap_cmim w=23u l=23u $ 0.78 pF, in the X cell's proportion
 XRZH1_r chz_r rzh1_r vss rppd w=1u l=40u b=0
 XRZH2_r rzh1_r rzh2_r vss rppd w=1u l=40u b=0
 XRZH3_r rzh2_r rzh3_r vss rppd w=1u l=40u b=0

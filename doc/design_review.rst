@@ -347,3 +347,9 @@ Faults found in release 0.3
      - Misses transfer_error
      - Reset holds join the column at the reset; blind follower, select and sink doubled.
      - dim chain, ``make crossings``
+   * - F2
+     - X0 at full scale left its cell's low loop 43.8 deg at ss_cold; the idle quad left
+       VTOP's 42.1 deg at ff_hot.
+     - Misses gm and aux phase margin
+     - CH, CL 0.38 pF, shorter compensation wiring; VTOP bleed 5 uA.
+     - stability bench
