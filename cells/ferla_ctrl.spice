@@ -17,9 +17,11 @@ Xpdnb nb vddd a vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.52p ad=1.52p ps=8.76u pd
 * pull-downs are off and both loads start on; n carries the output inverter's
 * gate, so equal loads let nb rise first and latch the wrong state (y high,
 * a switch closed) until the weak pull-up rescues it. Xlatnb at a fifth of
-* Xlatn's W/L and 9 fF on nb make n win on ramps from 20 ns to 200 us at every
-* corner. Xlatnb only has to lift nb to turn Xlatn off, so it may be weak;
-* the cap delays the falling output by 0.14 to 0.27 ns.
+* Xlatn's W/L and 9 fF on nb make n win, so the latch sets with n high, on
+* ramps from 20 ns to 200 us at every corner. Until n is up the output stages
+* follow VDD from their discharged state, so y can rise with VDD early in a ramp.
+* Xlatnb only has to lift nb to turn Xlatn off, so it may be weak; the cap
+* delays the falling output by 0.14 to 0.27 ns.
 Xlatn n nb vdd vdd sg13_hv_pmos w=0.5u l=1u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
 Xlatnb nb n vdd vdd sg13_hv_pmos w=0.3u l=3u ng=1 as=0.114p ad=0.114p ps=1.36u pd=1.36u
 Xcnb nb vss cap_cmim w=2.5u l=2.5u

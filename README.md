@@ -59,8 +59,12 @@ curves.
 
 Each level shifter is a cross-coupled pair with a pull-down on each side: the input drives one
 pull-down's gate and the other's source, whose gate sits on VDDD, so both edges are driven and the
-input pins see only NMOS. With VDDD absent, a weak pull-up and an unequal latch hold every output in
-its safe state (switches open, EN low) while VDD ramps.
+input pins see only NMOS. With VDDD absent, a weak pull-up and an unequal latch set every output to
+its safe state (switches open, EN low) once VDD is up, and hold it there. During a fast VDD ramp the
+outputs can briefly follow VDD before the latch sets. On a 100 ns ramp from 0 V the _h outputs rise
+to 1.2 to 1.5 V and the _l outputs fall up to 1.3 V below VDD over the first 40 to 50 ns, and on a
+10 us ramp the _h outputs still reach 0.5 to 0.6 V (ngspice runs of the whole column at commit
+503c86f, VDDD at 0 V and every control input low, at tt, ss_cold and ff_hot).
 
 ## Operation
 
@@ -191,7 +195,7 @@ limit at the worst corner, as a share of the limit.
 | output_mismatch: sigma at X = X0 = 30 % (30 seeds, tt) | at most 1 % FS | 1.36 | | | -36 % | missed, pending |
 | output_swing | at least 1.0 V | 1.180 | 1.181 | 1.178 | 18 % | met |
 | settling to 0.5 % FS into 2 pF, after 3.2 us of hold | at most 1 us | 1.30 | 0.85 | 1.13 | -30 % | missed at tt and ff_hot, pending |
-| wake_up | at most 5 us | 3.22 | 3.65 | 2.92 | 27 % | met |
+| wake_up: the slower of the reads at Y = 0.2 and Y = 0.8 | at most 5 us | 3.22 | 3.65 | 2.92 | 27 % | met |
 | active_current (tt only) | at most 260 uA | 176.2 | | | 32 % | met |
 | powerdown_current (ff_hot only) | at most 200 nA | | | 18.4 | 91 % | met |
 | npn_vce | at most 1.5 V | 0.90 | 0.80 | 0.99 | 34 % | met |

@@ -56,8 +56,12 @@ corner, and `bash .ci/run` runs everything that CI runs. Only a last line of `SI
 | sa zsa ra zra | input | 1.2 V logic | signal and reset samples of the mean holds |
 
 Every control input sees only NMOS gates and sources. A low input, or VDDD absent, gives the safe
-state (switches open, EN low), which a weak pull-up and an unequal latch in each level shifter hold
-while VDD ramps.
+state (switches open, EN low), which a weak pull-up and an unequal latch in each level shifter set
+once VDD is up and then hold. During a fast VDD ramp the outputs can briefly follow VDD before the
+latch sets: on a 100 ns ramp from 0 V the _h outputs rise to 1.2 to 1.5 V and the _l outputs fall
+up to 1.3 V below VDD over the first 40 to 50 ns, and on a 10 us ramp the _h outputs still reach
+0.5 to 0.6 V (runs of the whole column at tt, ss_cold and ff_hot with every control input low). Do
+not rely on every switch staying open while VDD comes up.
 
 ## Operating conditions
 
@@ -162,6 +166,11 @@ corners only.
 | logic_route | at most 0 count | 0 |  |  | configured | 0 count | met |
 | logic_slack_slow | at least 0 ns | 0.4652 |  |  | configured | 0.4652 ns | met |
 | logic_slack_fast | at least 0 ns | 0.1943 |  |  | configured | 0.1943 ns | met |
+
+The wake_up figures are the slower of the wake bench's two reads, at Y = 0.2 (X = 10%, X0 = 40%
+FS) and Y = 0.8 (X = 80%, X0 = 20% FS). Other input states can wake more slowly: the same bench
+with X = 0 at X0 = 30% FS took 3.34 and 3.87 us at tt and ss_cold (runs at commit 503c86f), within
+the 5 us of the row.
 
 The netlist column is signoff's own label. In this run ferla_core was simulated from its drawn
 layout, extracted by Magic and merged by `make merged`, and the other five blocks (ferla_ctrl,
@@ -269,8 +278,9 @@ the value at the end of the hold. The vertical lines mark each corner's settling
 
 ![OUT around the slowest read of each corner](settling.png)
 
-Wake-up from power-down, from the same run's wake bench. Each corner shows its slowest wake from
-the EN edge, bias start-up included, with the 0.5% FS band about the value 8 us after the edge:
+Wake-up from power-down, from the same run's wake bench. Each corner shows the slower of its two
+wakes, at Y = 0.2 and Y = 0.8, from the EN edge, bias start-up included, with the 0.5% FS band
+about the value 8 us after the edge:
 
 ![OUT from the EN edge at each corner](wake.png)
 
