@@ -499,8 +499,8 @@ def place_trunks(channels, users):
     # Put each net's Metal4 trunk near the median of its stubs, clear of every
     # stub in the channels it crosses and of the trunks beside it. The nodes
     # between a compensation MIM and its Rz go last, where they add the least
-    # Metal2, because the nearest clear place had given the X0 cell's chz and clz
-    # twice the X cell's Metal2 and its loops 2 deg less margin at full scale.
+    # Metal2, because capacitance there puts a pole near the loops' full-scale
+    # crossover.
     stub_x = [sorted(x for _, x, _ in channel["stubs"]) for channel in channels]
     right = max(x for xs in stub_x for x in xs)
     nets = [n for n, used in users.items() if len(used) > 1 and n not in POWER_NETS]
