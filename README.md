@@ -252,14 +252,14 @@ at every point. The settle bench at tt runs in about 3 minutes on it, where Magi
 had not finished after 20 minutes (design failure note "Column benches too slow on the extracted
 core").
 
-The crossings are in `doc/crossings.md`, run with the drawn core at commit 503c86f (`make
+The crossings are in `doc/crossings.md`, run with the drawn core at commit 1ce6ee9 (`make
 crossings`). Every figure is met at the four crossings that run the block benches, the
-transconductor loops with as little as 45.9 deg at slow and cold with the highest supply. The wake
+transconductor loops with as little as 47.6 deg at slow and cold with the highest supply. The wake
 bench at fast, hot and 3.0 V ran with a 1 ns step limit, since ngspice stopped at the bench's own
 (design failure note "Wake bench stops at the fast, hot, low-supply crossing"). At the hot
-slow-passive crossing (slow MOS and passives, 3.0 V, 105 C) settling took 1.015 us, over the limit,
+slow-passive crossing (slow MOS and passives, 3.0 V, 105 C) settling took 1.002 us, over the limit,
 and is listed in `signoff/pending`. The dim chain, the first frame after power-up from 0 V in a
-block whose mean is near 10% FS, reads the law within 1.84 to 2.87% FS (worst read) at every
+block whose mean is near 10% FS, reads the law within 1.85 to 2.94% FS (worst read) at every
 crossing and sign-off corner, with the mean's and the pixels' reset samples within 0.16 mV of their
 settled levels (design failure note "First frame after power-up: reset samples short"). The mismatch breakdown in `doc/mismatch_breakdown.md`
 was run on the schematic core at an earlier commit, which it names, and has not been rerun. The

@@ -26,16 +26,16 @@ bench's own limit ngspice stopped there (the record's script names the design fa
 | bench | block | figure | limit | ss_cold_high | ff_hot_low | ss_passives_fast | ff_passives_slow | ss_hot_low | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | startup | bias | bias_ratio_min | at least 0.9 | 0.997 | 0.9973 | 0.9971 | 0.9973 | not run | not run | not run | not run |
-| core | core | error_pct_fs | at most 3 | 0.3799 | 0.5136 | 0.3187 | 0.5907 | 0.7853 | not run | not run | not run |
-| stability | output amplifier, transconductor, VTOP and midpoint loops | pm_buffer_deg | at least 60 | 77.66 | 67.12 | 72.38 | 75.85 | not run | not run | not run | not run |
-| stability | output amplifier, transconductor, VTOP and midpoint loops | pm_gm_deg | at least 45 | 45.87 | 50.82 | 52.37 | 53.55 | not run | not run | not run | not run |
-| stability | output amplifier, transconductor, VTOP and midpoint loops | pm_aux_deg | at least 45 | 70.47 | 53.98 | 57.66 | 66.21 | not run | not run | not run | not run |
-| swing | level shifters, holds and output | swing_v | at least 1 | 1.193 | 1.187 | 1.186 | 1.19 | not run | not run | not run | not run |
-| wake | bias and power-down | t_wake_us | at most 5 | 3.221 | 3.147 (1 ns step) | 3.111 | 2.927 | not run | not run | not run | not run |
-| settle | holds, core and output | t_settle_us | at most 1 | not run | not run | not run | not run | 1.015 (missed) | not run | not run | not run |
-| transfer | holds, core and output | error_pct_fs | at most 3 | not run | not run | not run | not run | 1.069 | not run | not run | not run |
-| chain_dim | pixels and holds, first frame after power-up | error_pct_fs | at most 3 | 2.689 | 2.136 | 2.376 | 2.873 | 1.876 | 2.672 | 1.838 | 2.47 |
-| chain_dim | pixels and holds, first frame after power-up | mean_reset_short_mv | none | -0.002717 | -0.0412 | -0.002895 | -0.007153 | 0.05282 | -0.005912 | -0.002434 | -0.05455 |
-| chain_dim | pixels and holds, first frame after power-up | pixel_reset_short_mv | none | -0.1049 | -0.1147 | -0.115 | -0.1014 | 0.1551 | -0.1098 | -0.1024 | -0.1172 |
+| core | core | error_pct_fs | at most 3 | 0.3801 | 0.5135 | 0.3189 | 0.5906 | 0.7842 | not run | not run | not run |
+| stability | output amplifier, transconductor, VTOP and midpoint loops | pm_buffer_deg | at least 60 | 77.56 | 67.04 | 72.26 | 75.74 | not run | not run | not run | not run |
+| stability | output amplifier, transconductor, VTOP and midpoint loops | pm_gm_deg | at least 45 | 47.57 | 52.62 | 56.47 | 57.78 | not run | not run | not run | not run |
+| stability | output amplifier, transconductor, VTOP and midpoint loops | pm_aux_deg | at least 45 | 73.46 | 53.72 | 59.37 | 67.91 | not run | not run | not run | not run |
+| swing | level shifters, holds and output | swing_v | at least 1 | 1.193 | 1.186 | 1.185 | 1.19 | not run | not run | not run | not run |
+| wake | bias and power-down | t_wake_us | at most 5 | 3.525 | 3.138 (1 ns step) | 3.057 | 3.438 | not run | not run | not run | not run |
+| settle | holds, core and output | t_settle_us | at most 1 | not run | not run | not run | not run | 1.002 (missed) | not run | not run | not run |
+| transfer | holds, core and output | error_pct_fs | at most 3 | not run | not run | not run | not run | 1.654 | not run | not run | not run |
+| chain_dim | pixels and holds, first frame after power-up | error_pct_fs | at most 3 | 2.66 | 2.132 | 2.304 | 2.936 | 1.852 | 2.615 | 1.892 | 2.432 |
+| chain_dim | pixels and holds, first frame after power-up | mean_reset_short_mv | none | -0.004747 | -0.04662 | -0.005178 | -0.00958 | 0.05063 | -0.008798 | -0.003464 | -0.06364 |
+| chain_dim | pixels and holds, first frame after power-up | pixel_reset_short_mv | none | -0.1063 | -0.1155 | -0.1161 | -0.1026 | 0.1518 | -0.111 | -0.1032 | -0.1181 |
 
-Run: `make crossings` at commit 503c86f (record written again from its run folders with `--reuse`); 1 figure(s) missed or absent.
+Run: `make crossings` at commit 1ce6ee9; 1 figure(s) missed or absent.
