@@ -5,6 +5,11 @@ FERLA core transfer from held inputs over the transfer grid
 * bias, with the VTOP regulator closed
 Xbias vbn vbp vtop vtop en_h en_l vdd vss ferla_bias
 
+* Start the output amplifier near its level at Y = 0.5: at ff_hot, with the VTOP
+* bleed in place, the operating point failed from the bias nodesets alone
+* (design failure note "Held-core operating point at ff_hot").
+.nodeset v(sum)=1.2 v(out)=1.8
+
 * X0 at 30% (points 1 to 7), 60% (8 to 14) and 10% (15 to 21) of full scale
 * after a warm-up at X = X0 = 30%; each point is held for tstep and read at
 * its end. Then X sits at -5 mV, as a transconductor offset leaves it at the

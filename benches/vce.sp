@@ -27,7 +27,9 @@ echo "npn 7"
 echo "operate $&treadc $&toffc"
 echo "timing $&treadc $&tslotc $&tadcc $&firstc $&countc"
 save xdut.vtop xdut.xcore.ix xdut.xcore.ix0 xdut.xcore.iref xdut.sum xdut.xcore.col3_d xdut.xbias.xvt.ref xdut.xbias.xvt.mid xdut.xbias.xvt.tail xdut.xbias.nq
-tran 20n $&tstopc 0 10n uic
+* a 5 ns step limit: with 10 ns the run stopped in sleep at ff_hot, where every
+* junction of the bias core sits at zero bias (design failure note "vce bench stops in sleep at ff_hot")
+tran 20n $&tstopc 0 5n uic
 let zero = 0*xdut.vtop
 * collector, base and emitter of Q1 to Q4 and the bias block's three npns
 wrdata vce.txt xdut.vtop xdut.vtop xdut.xcore.ix xdut.vtop xdut.vtop xdut.xcore.ix0 xdut.xcore.col3_d xdut.xcore.ix xdut.xcore.iref xdut.sum xdut.xcore.ix0 xdut.xcore.iref xdut.xbias.xvt.ref xdut.xbias.xvt.ref xdut.xbias.xvt.mid xdut.xbias.xvt.mid xdut.xbias.xvt.mid xdut.xbias.xvt.tail xdut.xbias.nq xdut.xbias.nq zero
