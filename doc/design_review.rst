@@ -159,8 +159,9 @@ carries, and the last column names the bench or test that shows it.
        operating point with the ADC switch closed.
      - Hides an unstable loop
      - phase_margin refuses a loop whose phase at the lowest frequency is not within 45 deg
-       of 0. The stability bench runs X at 0, 2% and full scale with the switch closed, and
-       the buffer loop again with it open.
+       of 0. The stability bench runs seven cases with the switch closed (X, then X0, at 0,
+       2% and full scale with the other at 30%, and X = X0 = 0), and the buffer loop at three
+       with it open.
      - unit tests with the sign swapped; stability bench, every corner
    * - V6
      - ngspice stopped with "timestep too small" on seven rows, always 9 to 13 ns after a
@@ -310,22 +311,23 @@ and the settle and transfer benches at slow MOS and passives, 3.0 V and 105 C.
        whose stability no figure showed.
      - Leaves a feedback amplifier's stability unshown
      - The stability bench breaks the VTOP loop at the error amplifier's gate (a new fb pin
-       of ferla_bias) with the same double injection as the other loops, at X = 0, 2% and
-       full scale with the ADC switch closed. The midpoint followers have no pin inside the
+       of ferla_bias) with the same double injection as the other loops, in the seven cases
+       with the ADC switch closed. The midpoint followers have no pin inside the
        drawn core, so their loop gain comes from the response of each midpoint to VCM,
        T = H/(1 - H), which a scratch double-injection break on the extracted netlist matched
        within 0.5% at low frequency and 7% up to 10 MHz. Their loop gain peaks at 0.22 to
-       0.26 and never reaches unity. pm_aux_deg is the VTOP loop's margin: 62.1, 70.5 and
-       54.0 deg at tt, ss_cold and ff_hot, worst at X = 0.
+       0.26 and never reaches unity. pm_aux_deg is the VTOP loop's margin: 63.8, 73.5 and
+       53.7 deg at tt, ss_cold and ff_hot, worst at X = X0 = 0 (clean-clone CI of commit
+       5d7f88e).
      - stability bench at every corner (aux_phase_margin)
 
 Of the review's lesser points, ``phase_margin`` now takes the worst of every unity-gain
 crossing (a unit test has a loop that crosses three times), and the README's port table says
 what VCM drives and the power-up order that follows. The model's noise estimate counts the
-pixel's two resets and the column follower's sampled noise: 1.055 mV rms at tt (model bench of the
-clean-clone CI of commit 3b4bc2f), where the noise bench, which still leaves them out, gives 0.99.
-On the review's CI cost, that run took 1429 s with the model bench and its planted fault, the two
-configurations running side by side. Not done yet: the transconductor loops are shown only up to
+pixel's two resets and the column follower's sampled noise: 1.054 mV rms at tt (model bench of the
+clean-clone CI of commit 5d7f88e), where the noise bench, which still leaves them out, gives 0.99.
+On the review's CI cost, that run took 2738 s with the model bench and its planted fault, the two
+configurations running side by side, over the 30 minute aim (listed in ``signoff/pending``). Not done yet: the transconductor loops are shown only up to
 full scale, pixel 00's weight in the mean has not been run, and the level shifters have not been
 run at slow MOS, -40 C and 3.6 V with VDDD at 1.08 V.
 

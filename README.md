@@ -158,9 +158,9 @@ its design window (an offset beyond 15 mV, a copy gain 10% off, RL/R beyond 6 +-
 and every cell that leaves its straight line by more than 0.5% of full scale, and a parameter file
 holding such a term is refused when a script reads it. The planted fault `keepalive_share`, a
 slip that gives the X cell's iout path a standing-share sink of 4 units where 3 leave its
-keep-alive, shows as an X cell offset of about +40 mV, and the model then leaves the held chain by
-1.35, 1.78 and 1.72% FS at tt, ss_cold and ff_hot (faults check of the clean-clone CI of commit
-3b4bc2f). The holds' terms are not fitted in CI. `make model-check` fits them from the hold bench
+keep-alive, shows as an X cell offset of +35 to +43 mV, and the model then leaves the held chain
+by 2.53, 3.48 and 1.72% FS at tt, ss_cold and ff_hot (faults check of the clean-clone CI of commit
+5d7f88e). The holds' terms are not fitted in CI. `make model-check` fits them from the hold bench
 and compares the model with the column's transfer bench.
 
 The model also carries the mismatch that the design review measured (Review of release 0.2, W1
@@ -174,9 +174,10 @@ each column slice's mismatch drawn from a fixed seed, into `doc/scene.png`.
 
 ## Results
 
-The figures below were made by one whole `.ci/run` of commit 3b4bc2f in a clean clone with an
-empty HOME, on 8 cores: 1429 s wall. `signoff run signoff/ferla.toml` took 1388 s and 8,870 CPU
-seconds, and `signoff run signoff/ferla_core.toml` ran beside it in 128 s; 213 unit tests passed.
+The figures below were made by one whole `.ci/run` of commit 5d7f88e in a clean clone with an
+empty HOME, on 8 cores: 2738 s wall. `signoff run signoff/ferla.toml` took 2684 s and 16,398 CPU
+seconds, and `signoff run signoff/ferla_core.toml` ran beside it in 185 s; 215 unit tests passed.
+That is over the specification's 30 minute aim for CI, which is listed in `signoff/pending`.
 Every column bench simulated the drawn core, extracted by Magic and merged by `make merged` (see
 Layout), with the other blocks from their schematics. The chain ran the sequencer itself through
 d_cosim. `signoff run signoff/ferla.toml` ended in SIGNOFF OPEN, with settling and
@@ -189,66 +190,75 @@ limit at the worst corner, as a share of the limit.
 
 | row | limit | tt | ss_cold | ff_hot | margin | status |
 |---|---|---|---|---|---|---|
-| function_typical: chain run by the sequencer, four reads from the photocurrents, one dim | at most 3 % FS | 1.52 | | | 49 % | met |
-| function_corners | at most 3 % FS | 1.52 | 1.42 | 2.05 | 32 % | met |
-| transfer_error: X swept at X0 = 10, 30, 60 % | at most 3 % FS | 2.11 | 1.41 | 2.37 | 21 % | met |
-| output_mismatch: sigma at X = X0 = 30 % (30 seeds, tt) | at most 1 % FS | 1.36 | | | -36 % | missed, pending |
-| output_swing | at least 1.0 V | 1.180 | 1.181 | 1.178 | 18 % | met |
-| settling to 0.5 % FS into 2 pF, after 3.2 us of hold | at most 1 us | 1.30 | 0.85 | 1.13 | -30 % | missed at tt and ff_hot, pending |
-| wake_up: the slower of the reads at Y = 0.2 and Y = 0.8 | at most 5 us | 3.22 | 3.65 | 2.92 | 27 % | met |
-| active_current (tt only) | at most 260 uA | 176.2 | | | 32 % | met |
+| function_typical: chain run by the sequencer, four reads from the photocurrents, one dim | at most 3 % FS | 1.25 | | | 58 % | met |
+| function_corners | at most 3 % FS | 1.25 | 1.04 | 1.35 | 55 % | met |
+| transfer_error: X swept at X0 = 10, 30, 60 % | at most 3 % FS | 2.17 | 1.51 | 2.45 | 18 % | met |
+| output_mismatch: sigma at X = X0 = 30 % (30 seeds, tt) | at most 1 % FS | 1.35 | | | -35 % | missed, pending |
+| output_swing | at least 1.0 V | 1.184 | 1.194 | 1.179 | 18 % | met |
+| settling to 0.5 % FS into 2 pF, after 3.2 us of hold | at most 1 us | 0.93 | 0.79 | 1.12 | -12 % | missed at ff_hot, pending |
+| wake_up: the slower of the reads at Y = 0.2 and Y = 0.8 | at most 5 us | 2.87 | 3.60 | 3.20 | 28 % | met |
+| active_current (tt only) | at most 260 uA | 183.6 | | | 29 % | met |
 | powerdown_current (ff_hot only) | at most 200 nA | | | 18.4 | 91 % | met |
-| npn_vce | at most 1.5 V | 0.90 | 0.80 | 0.99 | 34 % | met |
-| buffer_phase_margin (six cases) | at least 60 deg | 74.3 | 77.6 | 67.4 | 12 % | met |
-| gm_phase_margin (three cases) | at least 45 deg | 53.5 | 46.1 | 50.9 | 2 % | met |
-| aux_phase_margin: the VTOP regulator; the midpoint followers stay below unity gain | at least 45 deg | 62.1 | 70.5 | 54.0 | 20 % | met |
+| npn_vce | at most 1.5 V | 0.90 | 0.81 | 0.99 | 34 % | met |
+| buffer_phase_margin (ten cases) | at least 60 deg | 74.2 | 77.5 | 67.3 | 12 % | met |
+| gm_phase_margin (seven cases) | at least 45 deg | 57.8 | 47.8 | 52.7 | 6 % | met |
+| aux_phase_margin: the VTOP regulator over seven cases; the midpoint followers stay below unity gain | at least 45 deg | 63.8 | 73.5 | 53.7 | 19 % | met |
 | bias_startup | at least 0.9 | 0.997 | 0.997 | 0.997 | 11 % | met |
 | output_noise (stretch, tt only) | at most 1 mV rms | 0.99 | | | 1 % | met |
 | model_agreement: model against the held chain over the transfer grid | at most 1 % FS | 0.158 | 0.051 | 0.307 | 69 % | met |
 | core_transfer, extracted core from held inputs | at most 3 % FS | 0.42 | 0.47 | 0.47 | 84 % | met |
 | logic_bench, logic_checks, logic_reset (Icarus) | 0 failures, 50 checks, 0 unknown | 0, 4417, 0 | | | | met |
-| logic_route, logic_slack_slow, logic_slack_fast (OpenROAD) | 0 violations, slacks of 0 ns | 0, 0.465 ns, 0.194 ns | | | | met |
+| logic_route, logic_slack_slow, logic_slack_fast (OpenROAD) | 0 violations, slacks of 0 ns | 0, 0.4649 ns, 0.1945 ns | | | | met |
+
+The stability bench runs ten cases. With the ADC switch closed onto its 2 pF, X steps through 0,
+2% and full scale at X0 = 30%, X0 through 0, 2% and full scale at X = 30%, and one case takes
+X = X0 = 0, the clamped state between reads; with the switch open, only the output amplifier's
+loop is run, at X = 0, 2% and full scale. gm_phase_margin and aux_phase_margin are the worst over
+the seven closed cases: the X0 cell's low string end at X0 = full scale at ss_cold (47.8 deg), and
+the VTOP regulator at X = X0 = 0 at ff_hot (53.7 deg).
 
 The model's mismatch terms give an output sigma of 1.10% FS at X = X0 = 30% at tt, beside the
-mismatch bench's 1.36% FS on seeds 1 to 30, and 3.06% FS at X = 2%, X0 = 10%, where the review of
+mismatch bench's 1.35% FS on seeds 1 to 30, and 3.06% FS at X = 2%, X0 = 10%, where the review of
 release 0.2 measured 3.56% FS over 16 seeds. Its noise estimate, which also counts the pixel's two
-resets and the column follower's sampled noise, is 1.055 mV rms at tt, over the 1 mV of the
+resets and the column follower's sampled noise, is 1.054 mV rms at tt, over the 1 mV of the
 stretch row that the noise bench meets at 0.99 mV rms without those terms. Release 0.3 is not cut:
-settling at tt and output_mismatch have no recorded attempt on the extracted core yet, and wait for
-the offset cancellation and the larger matched devices.
+settling at ff_hot waits for the dim-read repair, and output_mismatch, which has no recorded
+attempt on the extracted core yet, for the offset cancellation and the larger matched devices.
 
-Sampling each pixel's reset with its select open, as the design review asked (row W3), moved the
-common offset that the holds leave on the transconductor inputs from about +1.6 to about +4.2 mV at
-X = 0. That raised the transfer sweep's worst point, X = 2 % at X0 = 10 %, to 2.11 % FS at tt,
-lowered the swing's low end, and slowed the dark read (X = 0 after X = 0.8) to 1.30 us at tt, where it had taken 0.56 us. The
-design failure note "Dim-point offset after the corrected read sequence" has the measurement.
-Before the change the same benches gave transfer 0.96, 0.47 and 1.04 % FS, settling 0.88, 0.87
-and 1.10 us and function 1.04, 1.09 and 1.23 % FS (CI of commit 6bcc986). In the chain, all 100
-control edges that the sequencer drove lay within 3 ns of the sequence table at every corner.
+The slowest read at tt is the dark read (X = 0 after X = 0.8, X0 = 20%), 0.93 us, because the read
+sequence, which samples each pixel's reset with its select open (design review row W3), leaves a
+common offset of about +4.2 mV on the transconductor inputs at X = 0 (design failure note
+"Dim-point offset after the corrected read sequence"). The same offset makes X = 2% at X0 = 10%
+the transfer sweep's worst point at every corner. At ss_cold and ff_hot the dim read (X = 2% at
+X0 = 10%) is the slowest, 0.79 and 1.12 us. In the chain, the first frame after power-up, the
+mean's reset sample lay within 0.07 mV and each pixel's within 0.33 mV of its settled level when
+its clamp opened, at every corner.
 
 On the schematic core the mismatch bench gave 0.93 % FS on the same 30 seed numbers (`signoff
 sim --schematic` at commit 61c7c26), and a second draw of 30 seeds (`--seed 2`) gave 1.17 % FS on
 the extracted core and 1.04 % FS on the schematic, so output_mismatch needs larger matched
-devices. The core bench's step from X = -5 mV settles in 1.11, 1.13 and 1.15 us, and the vce bench
-shows the quad briefly leaving forward-active during the reads (highest VBC 0.46, 0.60 and 0.27 V
-at tt, ss_cold and ff_hot, settled VBC 0.23 V or less); both are in `signoff/pending`. The noise
-figure is an estimate: .noise of the held chain with the sampled kT/C of the 0.5 pF holds added.
+devices. In the ferla_core run the core bench's step from X = -5 mV settled in 1.09, 1.11 and
+1.13 us at tt, ss_cold and ff_hot, and the vce bench shows the quad briefly leaving forward-active
+during the reads (highest VBC 0.46, 0.59 and 0.27 V, settled VBC 0.23 V or less); both are in
+`signoff/pending`. The noise figure is an estimate: .noise of the held chain with the sampled kT/C
+of the 0.5 pF holds added.
 
 ## Layout
 
 The drawn core passed DRC (kit deck, 0 errors), LVS (circuits match) and extraction in the CI run
-above, on 0.282 mm2 with 8.57 pF of wiring capacitance. Its planted layout fault (a quad unit's
-emitter on its collector net) was caught by LVS. `layout/ferla_core.py` places the kit's devices
-and draws the wires, with the quad common-centroid in a ring of dummies. Q1 shares its rows with
-Q3 and Q2 with Q4, so the log nodes ix and ix0 each run in half of the quad's channels, whose
-tracks sit at 2 um pitch. `doc/ferla_core.png` shows it.
+above, on 0.283 mm2 with 8.54 pF of wiring capacitance (the sum of the capacitors in Magic's
+netlist). Its planted layout fault (a quad unit's emitter on its collector net) was caught by LVS.
+`layout/ferla_core.py` places the kit's devices and draws the wires, with the quad
+common-centroid in a ring of dummies. Q1 shares its rows with Q3 and Q2 with Q4, so the log nodes
+ix and ix0 each run in half of the quad's channels, whose tracks sit at 2 um pitch.
+`doc/ferla_core.png`, drawn by `make layout-png` from the layout of commit 5d7f88e, shows it.
 
 The column benches simulate `build/merged/ferla_core.spice`, which `make merged` writes from
 Magic's netlist (`signoff extract`). Parallel MOS units become one instance with m, shorted
 dummies are dropped, the npn units get selft=0 as in the schematic, and couplings under 3 fF
 between two signal nets are moved to VSS at both ends. signoff matches that netlist to the
 schematic in every run. On the core bench at tt it lies within 0.004 % FS of Magic's own netlist
-at every point. The settle bench at tt runs in about 3 minutes on it, where Magic's own netlist
+at every point. The settle bench at tt took 316 s on it in the run above, where Magic's own netlist
 had not finished after 20 minutes (design failure note "Column benches too slow on the extracted
 core").
 
@@ -267,29 +277,34 @@ step-limit convergence of the transfer bench is in the design failure note "Tran
 control edges".
 
 Each bench's wall time in that run, from its run folders (`scripts/bench_times.py`), with
-several benches side by side on 8 cores. The chain costs about 2.4 times its PWL-driven form
-(202 s a corner in the CI of commit 6bcc986), because every edge of the sequencer's clock is a
-breakpoint (design failure note "Chain stops at the sequencer's edges"). The faults check took
-150 s after the benches, most of it the model bench rerun with `keepalive_share` at each corner.
+several benches side by side on 8 cores. Every edge of the sequencer's clock is a breakpoint of
+the chain (design failure note "Chain stops at the sequencer's edges"). The faults check took
+274 s after the benches, most of it the model bench rerun with `keepalive_share` at each corner.
+Alone on this machine, the core bench at tt took 102 s at commit 5d7f88e and 102 s at commit
+af718d0, whose transconductors still had the smaller CH and CL (runs made for this comparison),
+against 143 s in this run beside the other benches and 101 s beside them in the CI of commit
+3b4bc2f. Part of the rise since that run is thus this machine's pace; the stability bench also
+runs ten cases where it ran six, and the vce bench's step limit is 5 ns where it was 10 ns (design
+failure note "vce bench stops in sleep at ff_hot").
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| mismatch | 2335 s in 30 runs | | |
-| transfer | 609 s | 645 s | 584 s |
-| chain | 466 s | 483 s | 458 s |
-| vce | 274 s | 273 s | 264 s |
-| stability | 233 s | 264 s | 251 s |
-| settle | 162 s | 187 s | 172 s |
-| wake | 132 s | 149 s | 125 s |
-| swing | 113 s | 119 s | 109 s |
-| seq_flow | 143 s | | |
-| supply | 120 s | | |
-| model | 46 s | 76 s | 39 s |
-| startup | 11 s | 12 s | 10 s |
-| pdown | | | 13 s |
-| noise | 5 s | | |
-| seq_bench | 0 s | | |
-| core (ferla_core.toml) | 101 s | 109 s | 108 s |
+| mismatch | 3830 s in 30 runs | | |
+| transfer | 1088 s | 1102 s | 995 s |
+| stability | 818 s | 900 s | 862 s |
+| chain | 755 s | 762 s | 725 s |
+| vce | 455 s | 466 s | 410 s |
+| settle | 316 s | 339 s | 302 s |
+| wake | 249 s | 297 s | 226 s |
+| swing | 209 s | 232 s | 206 s |
+| supply | 217 s | | |
+| seq_flow | 207 s | | |
+| model | 82 s | 122 s | 59 s |
+| startup | 24 s | 24 s | 19 s |
+| pdown | | | 27 s |
+| noise | 11 s | | |
+| seq_bench | 1 s | | |
+| core (ferla_core.toml) | 143 s | 156 s | 149 s |
 
 ## Using it
 

@@ -135,7 +135,7 @@ the controls from your own logic, keep both rules.
 
 ## Results
 
-The table below holds the figures of the clean-clone CI of commit 3b4bc2f, one whole `.ci/run` in
+The table below holds the figures of the clean-clone CI of commit 5d7f88e, one whole `.ci/run` in
 a clean clone with an empty HOME. `scripts/datasheet_table.py` printed it from that run's figures
 and the specification's limits.
 Margin is the distance to the limit at the worst corner, as a share of the limit (in the unit for
@@ -144,28 +144,28 @@ corners only.
 
 | row | limit | tt | ss_cold | ff_hot | netlist | margin | status |
 |---|---|---|---|---|---|---|---|
-| transfer_error | at most 3 % FS | 2.114 | 1.407 | 2.366 | schematic | 21 % | met |
-| output_mismatch (sigma of 30 samples) | at most 1 % FS | 1.356 |  |  | schematic | -36 % | missed, pending |
-| output_swing | at least 1 V | 1.18 | 1.181 | 1.178 | schematic | 18 % | met |
-| settling | at most 1 us | 1.299 | 0.8452 | 1.131 | schematic | -30 % | missed at tt and ff_hot, pending |
-| wake_up | at most 5 us | 3.218 | 3.649 | 2.918 | schematic | 27 % | met |
-| active_current | at most 260 uA | 176.2 |  |  | schematic | 32 % | met |
-| powerdown_current | at most 200 nA |  |  | 18.44 | schematic | 91 % | met |
-| npn_vce | at most 1.5 V | 0.897 | 0.7995 | 0.9865 | schematic | 34 % | met |
-| output_noise | at most 1 mV rms | 0.9917 |  |  | schematic | 1 % | met, stretch |
-| model_agreement | at most 1 % FS | 0.1581 | 0.0513 | 0.3074 | schematic | 69 % | met |
-| function_typical | at most 3 % FS | 1.52 |  |  | schematic | 49 % | met |
-| function_corners | at most 3 % FS | 1.52 | 1.425 | 2.046 | schematic | 32 % | met |
-| buffer_phase_margin | at least 60 deg | 74.34 | 77.65 | 67.42 | schematic | 12 % | met |
-| gm_phase_margin | at least 45 deg | 53.5 | 46.1 | 50.89 | schematic | 2 % | met |
-| aux_phase_margin | at least 45 deg | 62.09 | 70.46 | 53.98 | schematic | 20 % | met |
+| transfer_error | at most 3 % FS | 2.168 | 1.509 | 2.449 | schematic | 18 % | met |
+| output_mismatch (sigma of 30 samples) | at most 1 % FS | 1.351 |  |  | schematic | -35 % | missed, pending |
+| output_swing | at least 1 V | 1.184 | 1.194 | 1.179 | schematic | 18 % | met |
+| settling | at most 1 us | 0.9339 | 0.7947 | 1.119 | schematic | -12 % | missed at ff_hot, pending |
+| wake_up | at most 5 us | 2.87 | 3.596 | 3.205 | schematic | 28 % | met |
+| active_current | at most 260 uA | 183.6 |  |  | schematic | 29 % | met |
+| powerdown_current | at most 200 nA |  |  | 18.4 | schematic | 91 % | met |
+| npn_vce | at most 1.5 V | 0.8952 | 0.8052 | 0.9876 | schematic | 34 % | met |
+| output_noise | at most 1 mV rms | 0.9913 |  |  | schematic | 1 % | met, stretch |
+| model_agreement | at most 1 % FS | 0.1581 | 0.05132 | 0.3073 | schematic | 69 % | met |
+| function_typical | at most 3 % FS | 1.253 |  |  | schematic | 58 % | met |
+| function_corners | at most 3 % FS | 1.253 | 1.042 | 1.347 | schematic | 55 % | met |
+| buffer_phase_margin | at least 60 deg | 74.23 | 77.54 | 67.33 | schematic | 12 % | met |
+| gm_phase_margin | at least 45 deg | 57.82 | 47.83 | 52.71 | schematic | 6 % | met |
+| aux_phase_margin | at least 45 deg | 63.81 | 73.48 | 53.72 | schematic | 19 % | met |
 | bias_startup | at least 0.9 ratio | 0.9972 | 0.9968 | 0.9967 | schematic | 11 % | met |
 | logic_bench | at most 0 count | 0 |  |  | configured | 0 count | met |
 | logic_checks | at least 50 count | 4417 |  |  | configured | 4367 count | met |
 | logic_reset | at most 0 count | 0 |  |  | configured | 0 count | met |
 | logic_route | at most 0 count | 0 |  |  | configured | 0 count | met |
-| logic_slack_slow | at least 0 ns | 0.4652 |  |  | configured | 0.4652 ns | met |
-| logic_slack_fast | at least 0 ns | 0.1943 |  |  | configured | 0.1943 ns | met |
+| logic_slack_slow | at least 0 ns | 0.4649 |  |  | configured | 0.4649 ns | met |
+| logic_slack_fast | at least 0 ns | 0.1945 |  |  | configured | 0.1945 ns | met |
 
 The wake_up figures are the slower of the wake bench's two reads, at Y = 0.2 (X = 10%, X0 = 40%
 FS) and Y = 0.8 (X = 80%, X0 = 20% FS). Other input states can wake more slowly: the same bench
@@ -179,7 +179,7 @@ lists as simulated with no layout extracted. signoff labels these transistor row
 "configured" marks the logic rows, whose figures the project's own command benches print. The
 chain ran the sequencer itself through d_cosim. The noise figure is an estimate, from .noise of the
 held chain with the sampled kT/C of the 0.5 pF holds added. The model's own estimate, which also
-counts the pixel's two resets and the column follower's sampled noise, is 1.055 mV rms at tt, over
+counts the pixel's two resets and the column follower's sampled noise, is 1.054 mV rms at tt, over
 the stretch row's 1 mV (Model, below). That run ended in SIGNOFF OPEN, so the macro is not signed
 off.
 
@@ -187,28 +187,30 @@ off.
 
 These rows are missed, with their figures:
 
-- settling is missed at tt (1.30 us) and ff_hot (1.13 us) against 1 us, and met at ss_cold
-  (0.85 us). At tt and ff_hot the slowest read is the dark read (X = 0 after X = 0.8, X0 = 20%),
-  because the read sequence leaves X about +4 mV at X = 0. At ss_cold it is the dim read
-  (X = 2% at X0 = 10%), which also takes 1.09 us at ff_hot.
-- output_mismatch is missed: 1.36% FS sigma over seeds 1 to 30 at tt against 1% FS, with seed 20
-  reading 4.4% FS above the mean. It needs larger matched devices.
+- settling is missed at ff_hot (1.12 us) against 1 us, and met at tt (0.93 us) and ss_cold
+  (0.79 us). At ss_cold and ff_hot the slowest read is the dim read (X = 2% at X0 = 10%). At tt it
+  is the dark read (X = 0 after X = 0.8, X0 = 20%), because the read sequence leaves X about +4 mV
+  at X = 0; it takes 0.68 us at ff_hot.
+- output_mismatch is missed: 1.35% FS sigma over seeds 1 to 30 at tt against 1% FS, with seed 8
+  reading 3.1% FS below the mean. It needs larger matched devices.
 
-Neither row has three recorded attempts on the extracted core yet (the dark read at tt and the
-mismatch have none), so release 0.3 is not cut. The offset cancellation, the larger matched devices
-and the dim-read repair that they wait for are the next design step.
+The dim read at ff_hot has three recorded attempts on the extracted core and waits for the
+dim-read repair; the mismatch has none yet, so release 0.3 is not cut. The offset cancellation,
+the larger matched devices and the dim-read repair are the next design step.
 
-The pending list holds four more items, measured in other runs:
+The pending list holds five more items:
 
-- A step of the held X input from -5 mV to X = 2% at X0 = 10% settles in 1.11, 1.13 and 1.15 us at
-  tt, ss_cold and ff_hot on the extracted core (CI of commit 6bcc986), over 1 us.
-- The npn quad briefly leaves forward-active during the reads, with the highest VBC 0.46, 0.60 and
-  0.27 V at tt, ss_cold and ff_hot (CI of commit 6bcc986). Once each read has settled, VBC stays at
-  0.23 V or less.
+- A step of the held X input from -5 mV to X = 2% at X0 = 10% settles in 1.09, 1.11 and 1.13 us at
+  tt, ss_cold and ff_hot on the extracted core (ferla_core run of the same CI), over 1 us.
+- The npn quad briefly leaves forward-active during the reads, with the highest VBC 0.46, 0.59 and
+  0.27 V at tt, ss_cold and ff_hot (vce bench of the same CI). Once each read has settled, VBC stays
+  at 0.23 V or less.
 - At X = 2% and X0 = 10% the output's mismatch sigma is 3.56% FS over 16 seeds at tt on the
   extracted core, with 9 of 16 draws more than 3% FS off the law (review of release 0.2).
-- At the hot slow-passive crossing (slow MOS and passives, 3.0 V, 105 C) settling takes 1.016 us,
-  over 1 us (`make crossings` at commit 118ae24).
+- At the hot slow-passive crossing (slow MOS and passives, 3.0 V, 105 C) settling takes 1.002 us,
+  over 1 us (`make crossings` at commit 1ce6ee9).
+- The clean-clone CI of commit 5d7f88e took 2738 s on 8 cores, over the 30 minutes that the
+  specification aims CI at.
 
 ## Model
 
@@ -216,20 +218,20 @@ The pending list holds four more items, measured in other runs:
 at each corner from block benches that it runs on that corner's netlist, drawn core included (the
 README's Model section lists them). The same run sweeps the held chain over the transfer grid, and
 model_agreement is the largest difference between the two transfer errors there. The fitted terms
-of the clean-clone CI of commit 3b4bc2f are:
+of the clean-clone CI of commit 5d7f88e are:
 
 | term | unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | X cell copy gain |  | 0.9982 | 0.9982 | 0.9981 |
-| X cell offset | mV | 0.1669 | -0.03718 | 0.4086 |
+| X cell offset | mV | 0.1669 | -0.03719 | 0.4085 |
 | X0 cell copy gain |  | 0.9982 | 0.9982 | 0.9981 |
-| X0 cell offset | mV | 0.1638 | -0.03976 | 0.4025 |
+| X0 cell offset | mV | 0.1638 | -0.03976 | 0.4024 |
 | string R of each cell | kOhm | 82.77 | 90.16 | 75.67 |
 | Iref | uA | 2.419 | 2.221 | 2.65 |
 | reference copy gain |  | 0.2508 | 0.2505 | 0.2519 |
-| reference offset | mV | 1.542 | 0.3887 | 3.912 |
+| reference offset | mV | 1.542 | 0.3884 | 3.911 |
 | RL/R |  | 5.999 | 5.999 | 5.999 |
-| beta of the quad |  | 360.6 | 337.3 | 356 |
+| beta of the quad |  | 360.6 | 337.4 | 356 |
 | output amplifier offset | mV | 0.2522 | 0.164 | 0.5483 |
 
 The bench notes a fitted term outside its design window, because the part is then not the circuit
@@ -250,9 +252,9 @@ noise (model bench of the same run):
 |---|---|---|---|
 | output sigma at X = X0 = 30%, % FS | 1.10 | 1.11 | 1.10 |
 | output sigma at X = 2%, X0 = 10%, % FS | 3.06 | 3.14 | 3.00 |
-| output noise at X = X0 = 30%, electronic, mV rms | 0.966 | 0.826 | 1.150 |
+| output noise at X = X0 = 30%, electronic, mV rms | 0.966 | 0.826 | 1.149 |
 | output noise, sampled terms, mV rms | 0.423 | 0.373 | 0.475 |
-| output noise, total, mV rms | 1.055 | 0.907 | 1.244 |
+| output noise, total, mV rms | 1.054 | 0.906 | 1.243 |
 
 The mismatch bench's own figure at X = X0 = 30% is in the results table, and the review of release
 0.2 measured 3.56% FS over 16 seeds at X = 2%, X0 = 10%. The noise is an estimate: the held chain's
@@ -263,7 +265,7 @@ grid and its noise spectrum at each corner.
 ## Curves
 
 The transfer sweep at tt against the ideal law at each X0, from the transfer bench of the
-clean-clone CI of commit 3b4bc2f (transistors, core extracted):
+clean-clone CI of commit 5d7f88e (transistors, core extracted):
 
 ![Vout against X at X0 = 10, 30 and 60% FS, tt](transfer_tt.png)
 
@@ -297,20 +299,20 @@ run's noise bench. The row's figure adds the sampled kT/C, which is not in this 
 
 The synthetic HDR scene of tests/cases/scene.csv (24 x 16 pixels, 1:1687 between its darkest and
 brightest 2x2 blocks) through the fitted model of each corner, with each column slice's mismatch
-drawn from a fixed seed (`make scene`, model parameters from the model bench of the clean-clone CI of commit 3b4bc2f). Pixels below 2% of full
+drawn from a fixed seed (`make scene`, model parameters from the model bench of the clean-clone CI of commit 5d7f88e). Pixels below 2% of full
 scale are off the specified range. In range, the worst pixels are those whose X0 is only a few
 percent of full scale, where the cells' offsets weigh most:
 
 ![The scene before and after the law at each corner](scene.png)
 
 The drawn ferla_core, with the npn quad common-centroid in a ring of dummies. The picture was drawn
-by `make layout-png` and committed at commit 6bcc986. The layout script has not changed since, so
-it shows the layout that the CI run of 3b4bc2f built and extracted:
+by `make layout-png` from the layout of commit 5d7f88e, the one that the CI run of that commit
+built and extracted:
 
 ![ferla_core layout](ferla_core.png)
 
 The routed sequencer, drawn by `make flow-png` from the final GDS of a `make flow` run and
-committed at commit 932fc41. It was not redrawn from the CI run of 3b4bc2f, whose own flow run gave
+committed at commit 66648a5. It was not redrawn from the CI run of 5d7f88e, whose own flow run gave
 the logic rows above:
 
 ![Routed sequencer](ferla_seq.png)
