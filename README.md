@@ -246,8 +246,8 @@ of the 0.5 pF holds added.
 ## Layout
 
 The drawn core passed DRC (kit deck, 0 errors), LVS (circuits match) and extraction in the CI run
-above, on 0.283 mm2 with 8.54 pF of wiring capacitance (the sum of the capacitors in Magic's
-netlist). Its planted layout fault (a quad unit's emitter on its collector net) was caught by LVS.
+above, on 0.283 mm2 with 8.54 pF of wiring capacitance (the sum of the parasitic capacitors in
+Magic's netlist of that run). Its planted layout fault (a quad unit's emitter on its collector net) was caught by LVS.
 `layout/ferla_core.py` places the kit's devices and draws the wires, with the quad
 common-centroid in a ring of dummies. Q1 shares its rows with Q3 and Q2 with Q4, so the log nodes
 ix and ix0 each run in half of the quad's channels, whose tracks sit at 2 um pitch.

@@ -60,7 +60,8 @@ state (switches open, EN low), which a weak pull-up and an unequal latch in each
 once VDD is up and then hold. During a fast VDD ramp the outputs can briefly follow VDD before the
 latch sets: on a 100 ns ramp from 0 V the _h outputs rise to 1.2 to 1.5 V and the _l outputs fall
 up to 1.3 V below VDD over the first 40 to 50 ns, and on a 10 us ramp the _h outputs still reach
-0.5 to 0.6 V (runs of the whole column at tt, ss_cold and ff_hot with every control input low). Do
+0.5 to 0.6 V (ngspice runs of the whole column at commit 503c86f, VDDD at 0 V and every control
+input low, at tt, ss_cold and ff_hot). Do
 not rely on every switch staying open while VDD comes up.
 
 ## Operating conditions
